@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
+
+# xschem needs its folder under HOME, and parallel starts need the undo buffer in memory
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(KIT_XSCHEMRC) \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists sim test check clean
+
+all: netlists
+	$(SIGNOFF) sim signoff/quantizer.toml ramp --corner $(CORNER)
+
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/netlists
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/netlists --netlist_filename $*.spice $< >build/netlists/$*.log 2>&1
+	@! grep -q 'IS MISSING' $@ || (echo "$@: missing symbol" && false)
+
+build/netlists/quantizer.spice: $(filter-out cells/quantizer.sch,$(SCHEMATICS))
+
+build/netlists:
+	mkdir -p $@
+
+sim: netlists
+	$(SIGNOFF) sim signoff/quantizer.toml $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists test
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build spec

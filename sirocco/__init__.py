@@ -1,0 +1,1 @@
+"""Measurements of the sirocco-ladder flash quantizer benches."""
