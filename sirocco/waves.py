@@ -56,3 +56,16 @@ def emit(name, value):
     if not np.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def supply_volts():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    try:
+        supply = float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is {value!r}, not a number") from None
+    if not 0.5 < supply < 2.0:
+        raise MeasurementError(f"SIGNOFF_VDD of {supply} V is not a core supply")
+    return supply

@@ -1,0 +1,234 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -1200 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -1200 -580 0 0 {name=p2 lab=vss}
+C {iopin.sym} -1200 -560 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -1200 -540 0 0 {name=p4 lab=vrefp_in}
+C {ipin.sym} -1200 -520 0 0 {name=p5 lab=vrefn_in}
+C {ipin.sym} -1200 -500 0 0 {name=p6 lab=vinp}
+C {ipin.sym} -1200 -480 0 0 {name=p7 lab=vinn}
+C {ipin.sym} -1200 -460 0 0 {name=p8 lab=clk}
+C {opin.sym} -1200 -440 0 0 {name=p9 lab=clkd}
+C {opin.sym} -1200 -420 0 0 {name=p10 lab=q1}
+C {opin.sym} -1200 -400 0 0 {name=p11 lab=q2}
+C {opin.sym} -1200 -380 0 0 {name=p12 lab=q3}
+C {opin.sym} -1200 -360 0 0 {name=p13 lab=q4}
+C {opin.sym} -1200 -340 0 0 {name=p14 lab=q5}
+C {opin.sym} -1200 -320 0 0 {name=p15 lab=q6}
+C {opin.sym} -1200 -300 0 0 {name=p16 lab=q7}
+C {opin.sym} -1200 -280 0 0 {name=p17 lab=q8}
+C {opin.sym} -1200 -260 0 0 {name=p18 lab=q9}
+C {opin.sym} -1200 -240 0 0 {name=p19 lab=q10}
+C {opin.sym} -1200 -220 0 0 {name=p20 lab=q11}
+C {opin.sym} -1200 -200 0 0 {name=p21 lab=q12}
+C {opin.sym} -1200 -180 0 0 {name=p22 lab=q13}
+C {opin.sym} -1200 -160 0 0 {name=p23 lab=q14}
+C {opin.sym} -1200 -140 0 0 {name=p24 lab=q15}
+C {refbuf.sym} -700 0 0 0 {name=xbuf}
+C {lab_pin.sym} -800 10 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} -800 30 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} -800 50 0 0 {name=l27 lab=ibias}
+C {lab_pin.sym} -800 70 0 0 {name=l28 lab=vrefp_in}
+C {lab_pin.sym} -800 90 0 0 {name=l29 lab=vrefn_in}
+C {lab_pin.sym} -600 10 0 0 {name=l30 lab=top}
+C {lab_pin.sym} -600 30 0 0 {name=l31 lab=bot}
+C {lab_pin.sym} -600 50 0 0 {name=l32 lab=top}
+C {lab_pin.sym} -600 70 0 0 {name=l33 lab=bot}
+C {lab_pin.sym} -600 90 0 0 {name=l34 lab=t8}
+T {feedback taken at the ladder ends, so the wire to the ladder is inside the loop} -800 -80 0 0 0.2 0.2 {}
+C {refnet.sym} -200 0 0 0 {name=xnet}
+C {lab_pin.sym} -300 10 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} -300 30 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} -300 50 0 0 {name=l37 lab=top}
+C {lab_pin.sym} -300 70 0 0 {name=l38 lab=bot}
+C {lab_pin.sym} -300 90 0 0 {name=l39 lab=t8}
+C {lab_pin.sym} -100 10 0 0 {name=l40 lab=rp1}
+C {lab_pin.sym} -100 30 0 0 {name=l41 lab=rp2}
+C {lab_pin.sym} -100 50 0 0 {name=l42 lab=rp3}
+C {lab_pin.sym} -100 70 0 0 {name=l43 lab=rp4}
+C {lab_pin.sym} -100 90 0 0 {name=l44 lab=rp5}
+C {lab_pin.sym} -100 110 0 0 {name=l45 lab=rp6}
+C {lab_pin.sym} -100 130 0 0 {name=l46 lab=rp7}
+C {lab_pin.sym} -100 150 0 0 {name=l47 lab=rp8}
+C {lab_pin.sym} -100 170 0 0 {name=l48 lab=rp9}
+C {lab_pin.sym} -100 190 0 0 {name=l49 lab=rp10}
+C {lab_pin.sym} -100 210 0 0 {name=l50 lab=rp11}
+C {lab_pin.sym} -100 230 0 0 {name=l51 lab=rp12}
+C {lab_pin.sym} -100 250 0 0 {name=l52 lab=rp13}
+C {lab_pin.sym} -100 270 0 0 {name=l53 lab=rp14}
+C {lab_pin.sym} -100 290 0 0 {name=l54 lab=rp15}
+C {lab_pin.sym} -100 310 0 0 {name=l55 lab=rn1}
+C {lab_pin.sym} -100 330 0 0 {name=l56 lab=rn2}
+C {lab_pin.sym} -100 350 0 0 {name=l57 lab=rn3}
+C {lab_pin.sym} -100 370 0 0 {name=l58 lab=rn4}
+C {lab_pin.sym} -100 390 0 0 {name=l59 lab=rn5}
+C {lab_pin.sym} -100 410 0 0 {name=l60 lab=rn6}
+C {lab_pin.sym} -100 430 0 0 {name=l61 lab=rn7}
+C {lab_pin.sym} -100 450 0 0 {name=l62 lab=rn8}
+C {lab_pin.sym} -100 470 0 0 {name=l63 lab=rn9}
+C {lab_pin.sym} -100 490 0 0 {name=l64 lab=rn10}
+C {lab_pin.sym} -100 510 0 0 {name=l65 lab=rn11}
+C {lab_pin.sym} -100 530 0 0 {name=l66 lab=rn12}
+C {lab_pin.sym} -100 550 0 0 {name=l67 lab=rn13}
+C {lab_pin.sym} -100 570 0 0 {name=l68 lab=rn14}
+C {lab_pin.sym} -100 590 0 0 {name=l69 lab=rn15}
+C {clkbuf.sym} -200 900 0 0 {name=xclk}
+C {lab_pin.sym} -300 910 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} -300 930 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} -300 950 0 0 {name=l72 lab=clk}
+C {lab_pin.sym} -100 910 0 0 {name=l73 lab=clkd}
+C {comparator.sym} 400 0 0 0 {name=xcmp1}
+C {lab_pin.sym} 300 10 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 300 30 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 300 50 0 0 {name=l76 lab=clkd}
+C {lab_pin.sym} 300 70 0 0 {name=l77 lab=vinp}
+C {lab_pin.sym} 300 90 0 0 {name=l78 lab=vinn}
+C {lab_pin.sym} 300 110 0 0 {name=l79 lab=rp1}
+C {lab_pin.sym} 300 130 0 0 {name=l80 lab=rn1}
+C {lab_pin.sym} 500 10 0 0 {name=l81 lab=q1}
+C {comparator.sym} 400 200 0 0 {name=xcmp2}
+C {lab_pin.sym} 300 210 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 300 230 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 300 250 0 0 {name=l84 lab=clkd}
+C {lab_pin.sym} 300 270 0 0 {name=l85 lab=vinp}
+C {lab_pin.sym} 300 290 0 0 {name=l86 lab=vinn}
+C {lab_pin.sym} 300 310 0 0 {name=l87 lab=rp2}
+C {lab_pin.sym} 300 330 0 0 {name=l88 lab=rn2}
+C {lab_pin.sym} 500 210 0 0 {name=l89 lab=q2}
+C {comparator.sym} 400 400 0 0 {name=xcmp3}
+C {lab_pin.sym} 300 410 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 300 430 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 300 450 0 0 {name=l92 lab=clkd}
+C {lab_pin.sym} 300 470 0 0 {name=l93 lab=vinp}
+C {lab_pin.sym} 300 490 0 0 {name=l94 lab=vinn}
+C {lab_pin.sym} 300 510 0 0 {name=l95 lab=rp3}
+C {lab_pin.sym} 300 530 0 0 {name=l96 lab=rn3}
+C {lab_pin.sym} 500 410 0 0 {name=l97 lab=q3}
+C {comparator.sym} 400 600 0 0 {name=xcmp4}
+C {lab_pin.sym} 300 610 0 0 {name=l98 lab=vdd}
+C {lab_pin.sym} 300 630 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 300 650 0 0 {name=l100 lab=clkd}
+C {lab_pin.sym} 300 670 0 0 {name=l101 lab=vinp}
+C {lab_pin.sym} 300 690 0 0 {name=l102 lab=vinn}
+C {lab_pin.sym} 300 710 0 0 {name=l103 lab=rp4}
+C {lab_pin.sym} 300 730 0 0 {name=l104 lab=rn4}
+C {lab_pin.sym} 500 610 0 0 {name=l105 lab=q4}
+C {comparator.sym} 400 800 0 0 {name=xcmp5}
+C {lab_pin.sym} 300 810 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 300 830 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 300 850 0 0 {name=l108 lab=clkd}
+C {lab_pin.sym} 300 870 0 0 {name=l109 lab=vinp}
+C {lab_pin.sym} 300 890 0 0 {name=l110 lab=vinn}
+C {lab_pin.sym} 300 910 0 0 {name=l111 lab=rp5}
+C {lab_pin.sym} 300 930 0 0 {name=l112 lab=rn5}
+C {lab_pin.sym} 500 810 0 0 {name=l113 lab=q5}
+C {comparator.sym} 400 1000 0 0 {name=xcmp6}
+C {lab_pin.sym} 300 1010 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 300 1030 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 300 1050 0 0 {name=l116 lab=clkd}
+C {lab_pin.sym} 300 1070 0 0 {name=l117 lab=vinp}
+C {lab_pin.sym} 300 1090 0 0 {name=l118 lab=vinn}
+C {lab_pin.sym} 300 1110 0 0 {name=l119 lab=rp6}
+C {lab_pin.sym} 300 1130 0 0 {name=l120 lab=rn6}
+C {lab_pin.sym} 500 1010 0 0 {name=l121 lab=q6}
+C {comparator.sym} 400 1200 0 0 {name=xcmp7}
+C {lab_pin.sym} 300 1210 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 300 1230 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 300 1250 0 0 {name=l124 lab=clkd}
+C {lab_pin.sym} 300 1270 0 0 {name=l125 lab=vinp}
+C {lab_pin.sym} 300 1290 0 0 {name=l126 lab=vinn}
+C {lab_pin.sym} 300 1310 0 0 {name=l127 lab=rp7}
+C {lab_pin.sym} 300 1330 0 0 {name=l128 lab=rn7}
+C {lab_pin.sym} 500 1210 0 0 {name=l129 lab=q7}
+C {comparator.sym} 400 1400 0 0 {name=xcmp8}
+C {lab_pin.sym} 300 1410 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} 300 1430 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 300 1450 0 0 {name=l132 lab=clkd}
+C {lab_pin.sym} 300 1470 0 0 {name=l133 lab=vinp}
+C {lab_pin.sym} 300 1490 0 0 {name=l134 lab=vinn}
+C {lab_pin.sym} 300 1510 0 0 {name=l135 lab=rp8}
+C {lab_pin.sym} 300 1530 0 0 {name=l136 lab=rn8}
+C {lab_pin.sym} 500 1410 0 0 {name=l137 lab=q8}
+C {comparator.sym} 400 1600 0 0 {name=xcmp9}
+C {lab_pin.sym} 300 1610 0 0 {name=l138 lab=vdd}
+C {lab_pin.sym} 300 1630 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 300 1650 0 0 {name=l140 lab=clkd}
+C {lab_pin.sym} 300 1670 0 0 {name=l141 lab=vinp}
+C {lab_pin.sym} 300 1690 0 0 {name=l142 lab=vinn}
+C {lab_pin.sym} 300 1710 0 0 {name=l143 lab=rp9}
+C {lab_pin.sym} 300 1730 0 0 {name=l144 lab=rn9}
+C {lab_pin.sym} 500 1610 0 0 {name=l145 lab=q9}
+C {comparator.sym} 400 1800 0 0 {name=xcmp10}
+C {lab_pin.sym} 300 1810 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 300 1830 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 300 1850 0 0 {name=l148 lab=clkd}
+C {lab_pin.sym} 300 1870 0 0 {name=l149 lab=vinp}
+C {lab_pin.sym} 300 1890 0 0 {name=l150 lab=vinn}
+C {lab_pin.sym} 300 1910 0 0 {name=l151 lab=rp10}
+C {lab_pin.sym} 300 1930 0 0 {name=l152 lab=rn10}
+C {lab_pin.sym} 500 1810 0 0 {name=l153 lab=q10}
+C {comparator.sym} 400 2000 0 0 {name=xcmp11}
+C {lab_pin.sym} 300 2010 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} 300 2030 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 300 2050 0 0 {name=l156 lab=clkd}
+C {lab_pin.sym} 300 2070 0 0 {name=l157 lab=vinp}
+C {lab_pin.sym} 300 2090 0 0 {name=l158 lab=vinn}
+C {lab_pin.sym} 300 2110 0 0 {name=l159 lab=rp11}
+C {lab_pin.sym} 300 2130 0 0 {name=l160 lab=rn11}
+C {lab_pin.sym} 500 2010 0 0 {name=l161 lab=q11}
+C {comparator.sym} 400 2200 0 0 {name=xcmp12}
+C {lab_pin.sym} 300 2210 0 0 {name=l162 lab=vdd}
+C {lab_pin.sym} 300 2230 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 300 2250 0 0 {name=l164 lab=clkd}
+C {lab_pin.sym} 300 2270 0 0 {name=l165 lab=vinp}
+C {lab_pin.sym} 300 2290 0 0 {name=l166 lab=vinn}
+C {lab_pin.sym} 300 2310 0 0 {name=l167 lab=rp12}
+C {lab_pin.sym} 300 2330 0 0 {name=l168 lab=rn12}
+C {lab_pin.sym} 500 2210 0 0 {name=l169 lab=q12}
+C {comparator.sym} 400 2400 0 0 {name=xcmp13}
+C {lab_pin.sym} 300 2410 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} 300 2430 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 300 2450 0 0 {name=l172 lab=clkd}
+C {lab_pin.sym} 300 2470 0 0 {name=l173 lab=vinp}
+C {lab_pin.sym} 300 2490 0 0 {name=l174 lab=vinn}
+C {lab_pin.sym} 300 2510 0 0 {name=l175 lab=rp13}
+C {lab_pin.sym} 300 2530 0 0 {name=l176 lab=rn13}
+C {lab_pin.sym} 500 2410 0 0 {name=l177 lab=q13}
+C {comparator.sym} 400 2600 0 0 {name=xcmp14}
+C {lab_pin.sym} 300 2610 0 0 {name=l178 lab=vdd}
+C {lab_pin.sym} 300 2630 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 300 2650 0 0 {name=l180 lab=clkd}
+C {lab_pin.sym} 300 2670 0 0 {name=l181 lab=vinp}
+C {lab_pin.sym} 300 2690 0 0 {name=l182 lab=vinn}
+C {lab_pin.sym} 300 2710 0 0 {name=l183 lab=rp14}
+C {lab_pin.sym} 300 2730 0 0 {name=l184 lab=rn14}
+C {lab_pin.sym} 500 2610 0 0 {name=l185 lab=q14}
+C {comparator.sym} 400 2800 0 0 {name=xcmp15}
+C {lab_pin.sym} 300 2810 0 0 {name=l186 lab=vdd}
+C {lab_pin.sym} 300 2830 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 300 2850 0 0 {name=l188 lab=clkd}
+C {lab_pin.sym} 300 2870 0 0 {name=l189 lab=vinp}
+C {lab_pin.sym} 300 2890 0 0 {name=l190 lab=vinn}
+C {lab_pin.sym} 300 2910 0 0 {name=l191 lab=rp15}
+C {lab_pin.sym} 300 2930 0 0 {name=l192 lab=rn15}
+C {lab_pin.sym} 500 2810 0 0 {name=l193 lab=q15}
+C {sg13g2_pr/cap_cpara.sym} -500 1200 0 0 {name=Cwtop model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -500 1170 0 0 {name=l194 lab=top}
+C {lab_pin.sym} -500 1230 0 0 {name=l195 lab=vss}
+T {buffer to ladder end, 100 um of Metal3} -440 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -300 1200 0 0 {name=Cwbot model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -300 1170 0 0 {name=l196 lab=bot}
+C {lab_pin.sym} -300 1230 0 0 {name=l197 lab=vss}
+T {buffer to ladder end, 100 um of Metal3} -240 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -100 1200 0 0 {name=Cwinp model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} -100 1170 0 0 {name=l198 lab=vinp}
+C {lab_pin.sym} -100 1230 0 0 {name=l199 lab=vss}
+T {input run along fifteen comparators, 300 um} -40 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1200 0 0 {name=Cwinn model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 100 1170 0 0 {name=l200 lab=vinn}
+C {lab_pin.sym} 100 1230 0 0 {name=l201 lab=vss}
+T {input run along fifteen comparators, 300 um} 160 1190 0 0 0.2 0.2 {}

@@ -1,0 +1,132 @@
+import numpy as np
+
+from sirocco.waves import MeasurementError
+
+COMPARATORS = 15
+LSB = 0.040
+# Setup of the kit flip-flop at its slow corner (1.08 V, 125 C), sharp edges.
+# The thermometer is read this long before the falling clock edge, where the
+# encoder's register would capture it.
+CAPTURE_SETUP = 190e-12
+
+
+def ideal_threshold(comparator):
+    return (comparator - 8) * LSB
+
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, signal, at):
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasurementError("a sampling instant lies outside the record")
+    return np.interp(at, time, signal)
+
+
+def decision_instants(time, clock, supply, skip=0):
+    """Evaluating edges and the capture instants that follow them.
+
+    Each evaluation starts at a rising clock edge and is read CAPTURE_SETUP
+    before the next falling edge.
+    """
+    level = supply / 2
+    rises = crossings(time, clock, level, rising=True)
+    falls = crossings(time, clock, level, rising=False)
+    pairs = []
+    for rise in rises[skip:]:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((rise, later[0] - CAPTURE_SETUP))
+    if not pairs:
+        raise MeasurementError("no evaluating clock edge followed by a falling edge")
+    edges, captures = np.array(pairs).T
+    if np.any(captures <= edges):
+        raise MeasurementError("the clock is high for less than the capture setup")
+    return edges, captures
+
+
+def words(levels, supply):
+    """Thermometer words from sampled comparator outputs, one row per decision."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape[1] != COMPARATORS:
+        raise MeasurementError(f"expected {COMPARATORS} comparator outputs per decision")
+    return levels > supply / 2
+
+
+def undecided(levels, supply):
+    """Decisions in which some output is not within 30% of the supply of a rail."""
+    levels = np.asarray(levels, dtype=float)
+    return np.any(np.abs(levels - supply / 2) < 0.2 * supply, axis=1)
+
+
+def bubbles(thermometer, unsure=None):
+    """Words that are not ones from comparator 1 upward followed by zeros.
+
+    A word with an output caught between the rails counts too, because the
+    register would capture either level.
+    """
+    thermometer = np.asarray(thermometer, dtype=bool)
+    ones = thermometer.sum(axis=1)
+    ideal = np.arange(COMPARATORS)[None, :] < ones[:, None]
+    wrong = np.any(thermometer != ideal, axis=1)
+    if unsure is not None:
+        wrong |= np.asarray(unsure, dtype=bool)
+    return int(np.count_nonzero(wrong))
+
+
+def codes(thermometer):
+    """Output codes 0 to 15, each the count of ones in its word."""
+    return np.asarray(thermometer, dtype=bool).sum(axis=1)
+
+
+def distinct_codes(thermometer):
+    return int(np.unique(codes(thermometer)).size)
+
+
+def thresholds(inputs, thermometer):
+    """Input at which each comparator changes, from a set of decisions.
+
+    The threshold is placed between the two neighbouring inputs that split the
+    decisions with the fewest disagreements (a 1 below it or a 0 above it), so
+    a stray decision moves it by one input step at most.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    thermometer = np.asarray(thermometer, dtype=bool)
+    if inputs.shape[0] != thermometer.shape[0]:
+        raise MeasurementError("inputs and decisions differ in number")
+    order = np.argsort(inputs, kind="stable")
+    level = inputs[order]
+    # a split after position i, where the next input is larger
+    splits = np.nonzero(np.diff(level) > 0)[0]
+    if splits.size == 0:
+        raise MeasurementError("the input never changes")
+    result = []
+    for column in range(COMPARATORS):
+        said = thermometer[order, column]
+        ones_below = np.cumsum(said)[splits]
+        zeros_above = np.count_nonzero(~said) - np.cumsum(~said)[splits]
+        disagreements = ones_below + zeros_above
+        best = int(np.argmin(disagreements))
+        if disagreements[best] > 0.1 * len(level):
+            raise MeasurementError(
+                f"comparator {column + 1} does not follow the input: "
+                f"{disagreements[best]} of {len(level)} decisions disagree with any threshold")
+        if not (np.any(~said[: splits[best] + 1]) and np.any(said[splits[best] + 1:])):
+            raise MeasurementError(f"comparator {column + 1} never changes over the input range")
+        result.append(0.5 * (level[splits[best]] + level[splits[best] + 1]))
+    return np.array(result)
+
+
+def threshold_errors(measured):
+    ideal = np.array([ideal_threshold(k) for k in range(1, COMPARATORS + 1)])
+    return np.asarray(measured) - ideal

@@ -1,0 +1,109 @@
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sirocco import kickback
+from sirocco.waves import MeasurementError
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "quantizer.limits.toml"
+EDGES = np.array([1.25e-9, 2.25e-9, 3.25e-9])
+TIME = np.arange(0, 4e-9, 1e-12)
+QUIET = (TIME, np.full_like(TIME, 0.040))
+
+
+def residual_limit_mv():
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "kickback_residual")
+
+
+def held_step(height):
+    """A differential step that rises before each edge and is still there at it."""
+    return TIME, 0.040 + np.where(TIME > 0.5e-9, height, 0.0)
+
+
+def decayed_pulse(height, tau=20e-12):
+    """A pulse after each edge that decays long before the next one."""
+    since = np.mod(TIME - 0.30e-9, 1e-9)
+    return TIME, 0.040 + height * np.exp(-since / tau)
+
+
+def test_held_one_millivolt_step_reads_one_millivolt():
+    assert 1e3 * kickback.residual(held_step(1e-3), QUIET, EDGES) == pytest.approx(1.0, rel=0.1)
+
+
+def test_decayed_five_millivolt_pulse_reads_under_a_tenth():
+    assert 1e3 * kickback.residual(decayed_pulse(5e-3), QUIET, EDGES) < 0.1
+
+
+def test_held_five_millivolt_step_fails_the_row():
+    assert 1e3 * kickback.residual(held_step(5e-3), QUIET, EDGES) > residual_limit_mv()
+
+
+def test_negative_step_reads_its_size():
+    assert 1e3 * kickback.residual(held_step(-2e-3), QUIET, EDGES) == pytest.approx(2.0, rel=0.05)
+
+
+def test_worst_edge_in_either_order():
+    for first, second in ((1e-3, 3e-3), (3e-3, 1e-3)):
+        signal = 0.040 + np.where(TIME < 1.75e-9, first, second)
+        assert 1e3 * kickback.residual((TIME, signal), QUIET, EDGES) == pytest.approx(3.0, rel=0.01)
+
+
+def test_worst_comparator_in_either_order():
+    assert kickback.worst([0.5, -3.0, 2.0]) == (1, -3.0)
+    assert kickback.worst([2.0, -3.0, 0.5]) == (1, -3.0)
+    assert kickback.worst([3.0, 1.0]) == (0, 3.0)
+    assert kickback.worst([1.0, 3.0]) == (1, 3.0)
+
+
+def test_window_average_sees_what_the_edge_misses():
+    # a 4 mV dip over the 150 ps after each edge, gone at the edges themselves
+    since = np.mod(TIME - 0.25e-9, 1e-9)
+    dip = np.where((since > 1e-12) & (since < 150e-12), -4e-3, 0.0)
+    signal = (TIME, 0.040 + dip)
+    assert 1e3 * kickback.residual(signal, QUIET, EDGES) < 0.1
+    assert 1e3 * kickback.window_difference(signal, QUIET, EDGES, 150e-12) == pytest.approx(4.0, rel=0.1)
+
+
+def test_edge_outside_record_fails():
+    with pytest.raises(MeasurementError):
+        kickback.residual(QUIET, QUIET, [5e-9])
+    with pytest.raises(MeasurementError):
+        kickback.residual(QUIET, QUIET, [])
+
+
+def whole_records(kick_comparator, kick):
+    """Clocked and held records of the converter's nets with one comparator kicked."""
+    time = np.concatenate((TIME, TIME[-1] + 1e-12 + np.arange(0, 12e-9, 1e-12)))
+    clock = np.where(np.mod(time - 0.25e-9, 1e-9) < 0.5e-9, 1.2, 0.0)
+    held = {"time": time, "top": np.full_like(time, 0.86), "bot": np.full_like(time, 0.54),
+            "vinp": np.full_like(time, 0.72), "vinn": np.full_like(time, 0.68)}
+    for k in range(1, 16):
+        held[f"rp{k}"] = np.full_like(time, 0.54 + 0.02 * k)
+        held[f"rn{k}"] = np.full_like(time, 0.54 + 0.02 * (16 - k))
+    clocked = {name: values.copy() for name, values in held.items()}
+    clocked["clkd"] = clock
+    clocked[f"rp{kick_comparator}"] += kick
+    clocked[f"rn{kick_comparator}"] += kick / 2
+    return clocked, held
+
+
+def test_whole_bench_names_the_worst_comparator():
+    clocked, held = whole_records(4, 2e-3)
+    figures = kickback.measure(clocked, held, 1.2)
+    assert figures["residual_mv"] == pytest.approx(1.0, rel=0.01)
+    assert figures["residual_worst_comparator"] == 4
+    assert figures["residual4_mv"] == pytest.approx(1.0, rel=0.01)
+    assert figures["residual5_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["cm_diff_mv"] == pytest.approx(1.5, rel=0.01)
+    assert figures["ref_span_mv"] == pytest.approx(320.0, rel=1e-6)
+    assert figures["ref_cm_mv"] == pytest.approx(700.0, rel=1e-6)
+
+
+def test_whole_bench_without_clock_fails():
+    clocked, held = whole_records(4, 2e-3)
+    clocked["clkd"] = np.zeros_like(clocked["clkd"])
+    with pytest.raises(MeasurementError, match="evaluating edges"):
+        kickback.measure(clocked, held, 1.2)
