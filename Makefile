@@ -36,8 +36,10 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+# signoff first, so that the tests' summary is the last line
+check: netlists
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build spec

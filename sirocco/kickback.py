@@ -9,6 +9,9 @@ from sirocco.waves import MeasurementError, emit, read_wrdata, run_dir, supply_v
 WARMUP_EDGES = 10
 # Comparators integrate for about this long after the evaluating edge.
 INTEGRATION = 150e-12
+# The residual is read where the clock starts to rise, before the edge's own
+# kick reaches the references through the dummies and the input devices.
+EDGE_START = 0.1
 
 
 def at_edges(time, signal, edges):
@@ -55,8 +58,10 @@ def worst(values):
 
 def measure(clocked, held, volts):
     time = clocked["time"]
-    edges = thermometer.crossings(time, vector(clocked, "clkd"), volts / 2, rising=True)[WARMUP_EDGES:]
-    if edges.size < 4:
+    clock = vector(clocked, "clkd")
+    starts = thermometer.crossings(time, clock, EDGE_START * volts, rising=True)[WARMUP_EDGES:]
+    edges = thermometer.crossings(time, clock, volts / 2, rising=True)[WARMUP_EDGES:]
+    if edges.size < 4 or starts.size != edges.size:
         raise MeasurementError(f"only {edges.size} evaluating edges after the warm-up")
 
     def input_mean(waves):
@@ -69,8 +74,8 @@ def measure(clocked, held, volts):
         differential = [(w["time"], vector(w, refp) - vector(w, refn)) for w in (clocked, held)]
         common = [(w["time"], 0.5 * (vector(w, refp) + vector(w, refn)) - input_mean(w))
                   for w in (clocked, held)]
-        residuals.append(residual(*differential, edges))
-        edge_cm.append(residual(*common, edges))
+        residuals.append(residual(*differential, starts))
+        edge_cm.append(residual(*common, starts))
         window_cm.append(window_difference(*common, edges, INTEGRATION))
         figures[f"residual{k}_mv"] = 1e3 * residuals[-1]
         figures[f"cm_diff{k}_mv"] = 1e3 * edge_cm[-1]

@@ -107,3 +107,18 @@ def test_whole_bench_without_clock_fails():
     clocked["clkd"] = np.zeros_like(clocked["clkd"])
     with pytest.raises(MeasurementError, match="evaluating edges"):
         kickback.measure(clocked, held, 1.2)
+
+
+def test_residual_is_read_before_the_edge_own_kick():
+    clocked, held = whole_records(4, 0.0)
+    time = clocked["time"]
+    # a 40 ps clock edge whose own coupling reaches rp4 once the clock passes 30%
+    phase = np.mod(time - 0.25e-9, 1e-9)
+    rising = np.clip(phase / 40e-12, 0, 1)
+    falling = np.clip((phase - 0.5e-9) / 40e-12, 0, 1)
+    clocked["clkd"] = 1.2 * (rising - falling)
+    coupling = np.clip((clocked["clkd"] / 1.2 - 0.3) / 0.7, 0, 1) * (phase < 0.5e-9)
+    clocked["rp4"] = held["rp4"] + 20e-3 * coupling
+    figures = kickback.measure(clocked, held, 1.2)
+    assert figures["residual_mv"] < 0.1
+    assert figures["cm_diff_integration_mv"] > 1.0
