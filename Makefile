@@ -13,7 +13,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(KIT_XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists sim test check clean
+.PHONY: all netlists sim test check clean refnet-gate
 
 all: netlists
 	$(SIGNOFF) sim signoff/quantizer.toml ramp --corner $(CORNER)
@@ -32,6 +32,10 @@ build/netlists:
 
 sim: netlists
 	$(SIGNOFF) sim signoff/quantizer.toml $(BENCH) --corner $(CORNER)
+
+# gate on-resistance against tap voltage and the tap filter's roots, three corners
+refnet-gate: build/netlists/refnet.spice build/netlists/comparator.spice build/netlists/clkbuf.spice
+	$(SIGNOFF) sim blocks/refnet.toml refnet_ron refnet_filter --corner tt,ss_cold,ff_hot -j 2
 
 test:
 	$(PYTHON) -m pytest -q tests

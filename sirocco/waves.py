@@ -26,6 +26,11 @@ def read_wrdata(path):
     names = lines[0].split()
     if not names or names[0] not in ("time", "frequency"):
         raise MeasurementError(f"{path}: no header line naming the vectors")
+    # a complex vector is written as two columns under one name
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasurementError(f"{path}: vector names repeat ({', '.join(repeated)}); "
+                               "write real and imaginary parts as separate vectors")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()

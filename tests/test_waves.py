@@ -15,7 +15,8 @@ def test_reads_named_columns():
     assert np.allclose(vector(waves, "clkd"), [0, 0.6, 1.2])
 
 
-@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_no_header.txt", "wrdata_short_row.txt"])
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_no_header.txt", "wrdata_short_row.txt",
+                                  "wrdata_complex.txt"])
 def test_bad_files_fail(name):
     with pytest.raises(MeasurementError):
         read_wrdata(CASES / name)

@@ -1,0 +1,254 @@
+Reference network
+=================
+
+The reference network (refnet) is a ladder of sixteen 25 ohm rsil segments between ``top``
+(0.86 V) and ``bot`` (0.54 V). Its fifteen taps ``t1`` to ``t15`` sit at 0.54 V + j x 20 mV. Each
+tap carries a 148.6 fF cap_cmim to ``vss`` and feeds two comparator reference inputs, each through
+its own always-on sg13_lv transmission gate. Tap j drives ``rp<j>`` (refp of comparator j) and
+``rn<16-j>`` (refn of comparator 16 - j), so the 15 taps carry 30 gates. The on-resistance of
+each gate, the tap capacitance and the comparator input capacitance form the CRC filter that holds
+the references still while the comparators fire.
+
+Ports
+-----
+
+============== =====================================================================
+Port           Function
+============== =====================================================================
+vdd, vss       Supply. The NMOS gates sit on ``vdd``, the PMOS gates on ``vss``.
+top, bot       Ladder ends, driven by the reference buffer.
+t8             Tap 8 (0.70 V), watched by the buffer's start-up aid.
+rp1 ... rp15   Reference input refp of comparators 1 to 15 (``rp<j>`` from tap j).
+rn1 ... rn15   Reference input refn of comparators 1 to 15 (``rn<k>`` from tap 16 - k).
+============== =====================================================================
+
+Devices
+-------
+
+=================== ================================= ===== ==========================================
+Element             Size                              Count Reason
+=================== ================================= ===== ==========================================
+Segment (rsil)      W 4 um, L 13.03 um                16    25.0 ohm at typical, 2.25 ohm of it in
+                                                            the two heads. At 4 um the largest
+                                                            ladder current (1.0 mA with best-case
+                                                            rsil at 0 C) is 0.25 mA/um.
+End dummy (rsil)    W 4 um, L 13.03 um                2     Both heads on the adjacent ladder end,
+                                                            so it carries no current and LVS can
+                                                            drop it.
+Tap capacitor       cap_cmim 9.9 x 9.9 um             15    148.6 fF (147.0 fF of area and 1.6 fF of
+                                                            perimeter), under the 150 fF allowed.
+Gate NMOS           sg13_lv_nmos W 6 um, L 0.5 um     30    Gate on ``vdd``, bulk on ``vss``. The
+                                                            longer channel has the lower threshold,
+                                                            which the body effect raises on the low
+                                                            taps.
+Gate PMOS           sg13_lv_pmos W 12 um, L 0.25 um,  30    Gate on ``vss``, bulk on its tap. Short,
+                    2 fingers                               to keep its capacitance down.
+Tap wire            cparasitic 5 fF                   15    Estimate, tap to its two gates.
+Well                cparasitic 15 fF                  15    Estimate, the n-well that holds the
+                                                            tap's two PMOS.
+Comparator route    cparasitic 20 fF                  30    Estimate, about 150 um from the gate
+                                                            array to the comparator.
+=================== ================================= ===== ==========================================
+
+The ladder draws 0.78 mA at typical. Every tap, gate and capacitor is drawn alike. The layout is
+one column of 18 equal rsil stripes with a dummy at each end, the gates form one array in tap
+order, and each tap's two PMOS share one n-well tied to the tap. The MIM plates sit over the
+gates and the ladder. The three estimated loads leave the schematic once the layout is extracted.
+
+Filter
+------
+
+We model one tap and one of its gates with four lumped elements:
+
+- R1, the source resistance of the tap. This is the ladder's Thevenin resistance (23 ohm at tap 1
+  and 100 ohm at tap 8) plus the buffer's output impedance.
+- C1, the capacitance of the tap node.
+- R2, the on-resistance of the gate.
+- C2, the capacitance on the comparator side, which holds the comparator's reference device and
+  its dummy.
+
+C1 and C2 each take their share of the gate's own channel, overlap, junction and well
+capacitance. Both paths share one denominator.
+
+.. math::
+
+   D(s) = s^2 R_1 R_2 C_1 C_2 + s (R_1 C_1 + R_1 C_2 + R_2 C_2) + 1
+
+From the ladder to the comparator the filter is a second-order low-pass.
+
+.. math::
+
+   \frac{v_2}{v_1} = \frac{1}{D(s)}
+
+Kickback charge injected at the comparator node reaches the tap through a first-order low-pass
+with the DC division R1 / (R1 + R2).
+
+.. math::
+
+   \frac{v_1}{v_2} = \frac{R_1}{R_1 + R_2 + s R_1 R_2 C_1}
+
+The impedance at the comparator node is (R1 + R2 + s R1 R2 C1) / D(s), so a kick at that node
+decays with the roots of D(s). With a = R1 R2 C1 C2 and b = R1 C1 + R1 C2 + R2 C2, the slow root has
+the time constant (b + sqrt(b^2 - 4a)) / 2. The gate must meet three rules.
+
+- The slow root is under 150 ps at every tap and corner, so that the reset kick at mid-period
+  decays by e^-3.3 before the next evaluating edge.
+- R2 is at least 3 R1 at every tap and corner.
+- R2 is at least 5 R1 at typical.
+
+The reset kick arrives at the falling edge and must settle while the clock is low, so C2 with the
+clock low sets the window. The figure with the clock high is given beside it.
+
+Gate sizing
+-----------
+
+The typical rule binds at tap 8, where R1 is 102 ohm with the buffer stand-in, so R2 must be at
+least 511 ohm at 0.70 V. The NMOS carries the low taps and the PMOS the high ones. With its gate on
+``vdd`` and its bulk on ``vss`` the NMOS loses gate drive as the tap rises and gains threshold from
+body effect, while the PMOS bulk on its tap removes its body effect. We chose the lengths first
+and then the widths.
+
+- NMOS L 0.5 um lowers the threshold against the minimum length and keeps the conductance on taps
+  1 to 6.
+- PMOS L 0.25 um gives the least capacitance for its conductance.
+- W 6 um and 12 um put R2 at 5.3 R1 on tap 8 at typical.
+
+Outside the testbenches we swept the sizes with a lumped estimate of the tap, built from
+single-gate runs and a fixed comparator capacitance. Each point had its widths scaled to hold R2
+at 5.05 R1 at typical. A first pass covered L from 0.13 to 1 um on both devices and PMOS-to-NMOS
+width ratios of 1 to 4 with a 100 fF comparator, and the shortest and longest gates came out
+worst. A second pass repeated the best region (NMOS L 0.35 to 1 um, PMOS L 0.2 to 0.5 um, ratios
+1.5 and 2) with 130 fF, which matches the comparator as netlisted. That estimate agreed with
+``refnet_filter`` within 5% at the chosen size. Every point of the second pass left the slow root
+at ss_cold between 209 and 258 ps, and the chosen size sits at the minimum.
+
+The two rules cannot both hold with this gate. At ss_cold its R2 is 1.9 to 2.1 times the typical
+value on taps 1 to 6 and 1.7 times on tap 8. A gate 1.7 times wider (NMOS W 10.2 um, PMOS W
+20.4 um) was run once on ``refnet_filter`` with a netlist edited outside the project. It brings the
+ss_cold slow root to 146 ps with the clock low (166 ps with it high), but leaves R2/R1 at 3.2 at
+typical and 2.1 at ff_hot.
+
+Testbenches
+-----------
+
+Both benches run at tt, ss_cold and ff_hot.
+
+.. code-block:: sh
+
+   make build/netlists/refnet.spice build/netlists/comparator.spice build/netlists/clkbuf.spice
+   signoff sim blocks/refnet.toml refnet_ron refnet_filter --corner tt,ss_cold,ff_hot -j 2
+
+``refnet_ron`` ties both ladder ends to one source through about 5 ohm of rsil, so every tap sits
+at its level, and steps the level from 0.54 to 0.86 V in 20 mV. A 1 A AC test current enters
+``rp8`` with the comparator side open, so R2 is the real part of v(rp8) - v(t8) at 100 kHz.
+
+``refnet_filter`` drives the ladder from 0.86 V and 0.54 V through about 5 ohm of rsil at each end,
+which stands in for the buffer's output impedance. All fifteen comparators load their reference
+inputs, their clock comes through the clkbuf, the inputs sit at 0.71 V and 0.69 V through 50 ohm
+and 100 fF, and each output drives a sg13g2_inv_1. The half-LSB input makes every comparator
+decide once the clock is high. A test current enters the comparator side of each gate of taps 1,
+4, 8 and 15, and the bench records the tap, its two neighbouring taps, the gate output, the far
+side of the tap's second gate and the test current.
+
+- With the clock low, each of the eight currents is a unit .ac source in turn, from 100 kHz to
+  10 GHz.
+- With the clock high, an operating point is not usable. At ss_cold and ff_hot it left some
+  latches balanced, and a balanced latch loads its inputs unlike a decided one. The clock
+  therefore rises once in a transient and stays high, and each current is a 20 uA tone of its own
+  (100 to 275 MHz on a 25 MHz grid, starting at 2 ns). The phasors are taken over the 40 ns from
+  6 ns, which holds a whole number of periods of every tone.
+
+``sirocco.refnet_gate`` reads those records.
+
+- R1 is v1 / i and R2 is (v2 - v1) / i at 100 kHz. The segment resistance comes from the
+  neighbours in the same way. The clock-high case uses the same three resistances.
+- C2 is what the comparator node holds beside the gate's conduction current. C1 is what the tap
+  holds beside its two segment currents and the conduction currents of both gates. With the clock
+  low both are taken at 100 MHz, and with it high at the gate's tone.
+- C1 therefore leaves out the neighbouring taps and the comparator behind the second gate. They act
+  through the ladder's own modes, which the kickback bench covers on the whole converter.
+
+Because the gate channel is distributed, C1 and C2 are effective values. Tap 8 is a port, so we
+measured the full two-port there once outside the bench (tt, clock low). It has a bridging term
+of -4.0 fF, and its slow root is 125.06 ps against the bench's 125.05 ps. The shunt capacitances
+alone would give 126.7 ps. The tones were checked the same way, in one transient at tt with the
+clock held low, and gave the .ac slow roots within 0.1 ps.
+
+Results
+-------
+
+Every figure below is from the schematic, with the comparator and clkbuf schematics netlisted at
+the time of the run (comparator reference device W 12 um, L 1 um, dummy W 9 um, L 1 um) and the
+5 ohm buffer stand-in.
+
+Gate on-resistance R2 in ohm against tap voltage, from ``refnet_ron`` in the run given under
+Testbenches.
+
+=========== ======== ======== ========
+Tap (V)     tt       ss_cold  ff_hot
+=========== ======== ======== ========
+0.54        511      1031     396
+0.56        517      1061     394
+0.58        522      1081     392
+0.60        528      1090     391
+0.62        532      1085     389
+0.64        536      1066     388
+0.66        540      1033     387
+0.68        543      987      386
+0.70        545      932      385
+0.72        546      874      384
+0.74        547      817      383
+0.76        545      764      383
+0.78        542      716      383
+0.80        537      674      382
+0.82        530      637      382
+0.84        520      603      382
+0.86        507      574      382
+=========== ======== ======== ========
+
+Filter elements per tap, from ``refnet_filter`` in the same run, on the refp side of each tap.
+The refn side agrees within 0.5 ps. C1 is the clock-low value, and the transient's C1 agrees
+with it within 2%.
+
+======= === ===== ==== ===== ====== ======= ======== ========= =====
+Corner  Tap R1    C1   R2    C2 low C2 high Root low Root high R2/R1
+            (ohm) (fF) (ohm) (fF)   (fF)    (ps)     (ps)
+======= === ===== ==== ===== ====== ======= ======== ========= =====
+tt      1   27.7  354  518   181    209     99       115       18.7
+tt      4   77.9  289  533   183    212     115      133       6.84
+tt      8   102.3 277  545   185    215     125      144       5.33
+tt      15  27.7  285  522   182    213     100      117       18.8
+ss_cold 1   28.5  417  1065  175    202     192      221       37.4
+ss_cold 4   80.4  306  1084  177    205     208      240       13.5
+ss_cold 8   105.5 258  932   175    204     185      215       8.83
+ss_cold 15  28.5  246  609   175    205     112      131       21.4
+ff_hot  1   29.6  320  394   185    214     79       92        13.3
+ff_hot  4   82.6  268  389   187    217     93       107       4.71
+ff_hot  8   108.3 260  385   189    220     101      116       3.55
+ff_hot  15  29.6  305  382   189    221     79       92        12.9
+======= === ===== ==== ===== ====== ======= ======== ========= =====
+
+The same two benches ran once at three crossings, with ``--at`` on the corner named.
+
+===================================== ============== ============= ===========
+Crossing                              Worst R2 (ohm) Root low (ps) Least R2/R1
+===================================== ============== ============= ===========
+ss, 1.08 V, 95 C, worst-case passives 971            191 (tap 4)   6.33
+ff, 1.08 V, 95 C, best-case passives  566            126 (tap 8)   5.00
+ff, 1.32 V, 0 C, best-case passives   347            83 (tap 8)    3.99
+===================================== ============== ============= ===========
+
+Status
+------
+
+- R2 is at least 5.33 R1 at typical and 3.55 R1 at ff_hot, so both ratio rules hold.
+- The slow root holds at tt (125 ps with the clock low, 144 ps high) and ff_hot (101 ps, 116 ps).
+- The slow root does not hold at ss_cold on any measured tap but tap 15. It reaches 208 ps on tap
+  4 with the clock low and 240 ps with it high, against 150 ps. At 208 ps the reset kick decays by
+  e^-2.4 before the next edge. Within this gate the root and the typical ratio trade against each
+  other, as shown under gate sizing.
+- R1 includes only the 5 ohm stand-in. The buffer's output impedance near 1 GHz will raise R1 at
+  tap 8 and lower R2/R1 there, so both benches must be rerun on the buffer once it works.
+- The tap wire, well and route loads are estimates until the layout is extracted.
+- The kickback bench on the whole converter, which judges the residual itself, has not been run
+  on this network, and neither has any mismatch or layout run.
