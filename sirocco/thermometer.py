@@ -98,7 +98,9 @@ def thresholds(inputs, thermometer):
 
     The threshold is placed between the two neighbouring inputs that split the
     decisions with the fewest disagreements (a 1 below it or a 0 above it), so
-    a stray decision moves it by one input step at most.
+    a stray decision moves it by one input step at most. A comparator that
+    never changes is placed half a step beyond the end of the inputs, which
+    bounds its error from below.
     """
     inputs = np.asarray(inputs, dtype=float)
     thermometer = np.asarray(thermometer, dtype=bool)
@@ -106,24 +108,27 @@ def thresholds(inputs, thermometer):
         raise MeasurementError("inputs and decisions differ in number")
     order = np.argsort(inputs, kind="stable")
     level = inputs[order]
-    # a split after position i, where the next input is larger
-    splits = np.nonzero(np.diff(level) > 0)[0]
-    if splits.size == 0:
+    steps = np.diff(level)
+    if not np.any(steps > 0):
         raise MeasurementError("the input never changes")
+    half_step = 0.5 * np.min(steps[steps > 0])
+    # candidate thresholds: below every input, between distinct inputs, above every input
+    splits = np.concatenate(([-1], np.nonzero(steps > 0)[0], [len(level) - 1]))
+    places = np.concatenate(([level[0] - half_step],
+                             0.5 * (level[splits[1:-1]] + level[splits[1:-1] + 1]),
+                             [level[-1] + half_step]))
     result = []
     for column in range(COMPARATORS):
         said = thermometer[order, column]
-        ones_below = np.cumsum(said)[splits]
-        zeros_above = np.count_nonzero(~said) - np.cumsum(~said)[splits]
-        disagreements = ones_below + zeros_above
+        ones = np.concatenate(([0], np.cumsum(said)))
+        zeros = np.concatenate(([0], np.cumsum(~said)))
+        disagreements = ones[splits + 1] + (zeros[-1] - zeros[splits + 1])
         best = int(np.argmin(disagreements))
         if disagreements[best] > 0.1 * len(level):
             raise MeasurementError(
                 f"comparator {column + 1} does not follow the input: "
                 f"{disagreements[best]} of {len(level)} decisions disagree with any threshold")
-        if not (np.any(~said[: splits[best] + 1]) and np.any(said[splits[best] + 1:])):
-            raise MeasurementError(f"comparator {column + 1} never changes over the input range")
-        result.append(0.5 * (level[splits[best]] + level[splits[best] + 1]))
+        result.append(places[best])
     return np.array(result)
 
 

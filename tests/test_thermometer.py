@@ -61,10 +61,25 @@ def test_threshold_from_decisions():
     assert np.allclose(thermometer.thresholds(inputs[::-1], words[::-1]), found)
 
 
-def test_comparator_that_never_changes_fails():
+def test_comparator_that_never_changes_lies_beyond_the_range():
+    inputs = np.arange(-0.3, 0.3001, 0.004)
+    words = np.zeros((inputs.size, 15), dtype=bool)
+    for k in range(15):
+        words[:, k] = inputs > (k - 7) * 0.04
+    words[:, 0] = True
+    words[:, 14] = False
+    found = thermometer.thresholds(inputs, words)
+    assert found[0] == pytest.approx(-0.302, abs=1e-6)
+    assert found[14] == pytest.approx(0.302, abs=1e-6)
+    # bounded from below: comparator 1 is at least 22 mV off
+    assert thermometer.threshold_errors(found)[0] == pytest.approx(-0.022, abs=1e-6)
+
+
+def test_decisions_that_ignore_the_input_fail():
     inputs = np.linspace(-0.3, 0.3, 50)
-    words = np.ones((50, 15), dtype=bool)
-    with pytest.raises(MeasurementError, match="comparator 1 never changes"):
+    words = np.zeros((50, 15), dtype=bool)
+    words[::2, 3] = True
+    with pytest.raises(MeasurementError, match="comparator 4 does not follow"):
         thermometer.thresholds(inputs, words)
 
 
@@ -103,7 +118,7 @@ def test_ladder_span_twice_too_large_is_seen():
 
 def test_inverted_input_is_caught():
     waves = converter(ramp_levels(), ideal_thresholds(), invert_input=True)
-    with pytest.raises(MeasurementError, match="comparator 1"):
+    with pytest.raises(MeasurementError, match="does not follow the input"):
         ramp.measure(waves, SUPPLY)
 
 
