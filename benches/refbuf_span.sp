@@ -1,0 +1,78 @@
+* refbuf ladder span and common mode with the fifteen comparators clocked at 1 GHz
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iib vdd ibias 20u
+rib vdd ibias 1meg
+
+* REFERENCES
+vrefp refp 0 0.86
+vrefn refn 0 0.54
+rrefp refp vrefp_in 50
+rrefn refn vrefn_in 50
+
+* INPUT AT MID-SCALE AND CLOCK AT 1 GHZ
+vcm incm 0 0.7
+rinp incm vinp 50
+rinn incm vinn 50
+xcinp vinp 0 cparasitic c=100f
+xcinn vinn 0 cparasitic c=100f
+vclk clksrc 0 pulse(0 {vdd} 1n 30p 30p 470p 1n)
+rclk clksrc clk 50
+xclk vdd 0 clk clkd clkbuf
+
+* BUFFER, LADDER AND COMPARATORS
+vbuf vdd vddbuf 0
+xbuf vddbuf 0 ibias vrefp_in vrefn_in top bot top bot t8 refbuf
+xnet vdd 0 top bot t8 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15
++ rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 refnet
+xcwtop top 0 cparasitic c=20f
+xcwbot bot 0 cparasitic c=20f
+xcmp1 vdd 0 clkd vinp vinn rp1 rn1 q1 comparator
+xcmp2 vdd 0 clkd vinp vinn rp2 rn2 q2 comparator
+xcmp3 vdd 0 clkd vinp vinn rp3 rn3 q3 comparator
+xcmp4 vdd 0 clkd vinp vinn rp4 rn4 q4 comparator
+xcmp5 vdd 0 clkd vinp vinn rp5 rn5 q5 comparator
+xcmp6 vdd 0 clkd vinp vinn rp6 rn6 q6 comparator
+xcmp7 vdd 0 clkd vinp vinn rp7 rn7 q7 comparator
+xcmp8 vdd 0 clkd vinp vinn rp8 rn8 q8 comparator
+xcmp9 vdd 0 clkd vinp vinn rp9 rn9 q9 comparator
+xcmp10 vdd 0 clkd vinp vinn rp10 rn10 q10 comparator
+xcmp11 vdd 0 clkd vinp vinn rp11 rn11 q11 comparator
+xcmp12 vdd 0 clkd vinp vinn rp12 rn12 q12 comparator
+xcmp13 vdd 0 clkd vinp vinn rp13 rn13 q13 comparator
+xcmp14 vdd 0 clkd vinp vinn rp14 rn14 q14 comparator
+xcmp15 vdd 0 clkd vinp vinn rp15 rn15 q15 comparator
+xload1 y1 q1 vdd 0 sg13g2_inv_1
+xload2 y2 q2 vdd 0 sg13g2_inv_1
+xload3 y3 q3 vdd 0 sg13g2_inv_1
+xload4 y4 q4 vdd 0 sg13g2_inv_1
+xload5 y5 q5 vdd 0 sg13g2_inv_1
+xload6 y6 q6 vdd 0 sg13g2_inv_1
+xload7 y7 q7 vdd 0 sg13g2_inv_1
+xload8 y8 q8 vdd 0 sg13g2_inv_1
+xload9 y9 q9 vdd 0 sg13g2_inv_1
+xload10 y10 q10 vdd 0 sg13g2_inv_1
+xload11 y11 q11 vdd 0 sg13g2_inv_1
+xload12 y12 q12 vdd 0 sg13g2_inv_1
+xload13 y13 q13 vdd 0 sg13g2_inv_1
+xload14 y14 q14 vdd 0 sg13g2_inv_1
+xload15 y15 q15 vdd 0 sg13g2_inv_1
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(top) v(bot) v(vdd) i(vbuf)
+tran 2p 26n
+let span = v(top) - v(bot)
+let cm = (v(top) + v(bot))/2
+meas tran span_avg avg span from=16n to=26n
+meas tran cm_avg avg cm from=16n to=26n
+meas tran buf_current avg i(vbuf) from=16n to=26n
+let span_mv = 1000*span_avg
+let cm_mv = 1000*cm_avg
+let refbuf_mw = 1000*v(vdd)[0]*buf_current
+print span_mv cm_mv refbuf_mw
+.endc
+.end
