@@ -1,0 +1,104 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was done about it. Notes whose fix is still open say
+so, and the row they leave unmet stands in signoff/pending.
+
+Measurements
+------------
+
+Kickback residual read in the middle of the edge
+   The first kickback measurement read the references where the comparator clock crossed half
+   the supply. By then the edge's own coupling through the dummies had already moved the
+   reference inputs by more than 100 mV, so the figure mixed the new kick with what was left of
+   the old one. The residual is now read where the clock starts to rise (10% of the supply), and
+   a test plants a kick that begins at 30% of the edge and must read as zero.
+
+Complex .ac vectors written under one name
+   ngspice's wrdata writes a complex vector as two columns under the same name, and the first
+   reader kept only the imaginary part. The reader now refuses repeated names, and the benches
+   write real and imaginary parts as separate vectors.
+
+Reference network
+-----------------
+
+Latches balanced at the operating point
+   The clock-high .ac of one tap with its comparator started from an operating point in which
+   the comparator latches sat balanced (comparator 8 at ss_cold, comparator 15 at ff_hot).
+   Nodesets were dropped once gmin stepping began. The clock-high case is now a transient with
+   one clock edge followed by a small current tone on each gate, with the phasors taken over
+   6 to 46 ns.
+
+Tap capacitance seen through the ladder
+   The first estimate of C1 came out at 1.4 to 2 pF, because the other taps' capacitors appear
+   through the ladder segments. C1 is now the tap's own capacitance, found by removing the two
+   segment currents and the other gate's current from the tap current.
+
+Slow root over 150 ps at ss_cold (open)
+   The reference device and its dummy grew to 12 um2 and 9 um2, which raised C2 with the clock
+   low from 149 fF to 181 fF. With the gate sized so that R2 stays at least five times R1 at
+   tt and three times R1 at ff_hot, the slow root at ss_cold is 185 to 208 ps on taps 1 to 8.
+   A gate 1.7 times wider meets 150 ps at ss_cold but leaves R2/R1 at 3.2 at tt and 2.1 at
+   ff_hot. The plan's remedy is the gateboost rail, which is not built.
+
+Comparator and clock buffer
+---------------------------
+
+Latch load set by the SR latch state
+   The NAND SR latch loaded the two StrongARM outputs unequally, depending on the word it held,
+   which gave comparator 8 an offset of -20 mV. Two inverters per side now buffer the outputs,
+   and the offset from this cause is 0.02 mV.
+
+Self-kick through the tap filter
+   With the reference inputs behind about 500 ohm and the signal inputs behind 50 ohm, the
+   reference gates swung 100 to 300 mV while the comparator integrated, and comparator 1's
+   threshold moved by -54 mV at tt and +120 mV at ss_cold. A 500 ohm rppd in series with each
+   signal input gives both pairs the same source impedance, which brought comparator 1 to about
+   +5 mV on the comparator bench.
+
+Dummy size
+   Dummies of half the device's gate area left -14 and -28 fC at the reference inputs. Dummies
+   of three quarters of the area leave +2 to +3 fC at tt, and +6 to +13 fC at ss_cold.
+
+Latch threshold sum at ss_cold
+   With L = 0.13 um the latch's NMOS and PMOS thresholds add to 1.07 V at ss and 0 C, so the
+   outputs stalled near mid-rail at 1.08 V. L = 0.5 um lowers the sum to about 0.78 V, but the
+   latch still regenerates with a time constant near 160 ps there. Open.
+
+Weak output reset at ss_cold
+   2 um reset devices left an output 26 mV low at the next edge at ss_cold, so decisions
+   repeated the previous one. The reset devices are now 6 um on the outputs and 8 um on the
+   input-pair drains.
+
+Latch offset
+   The first sizing gave 12.2 mV of offset sigma at comparator 1, because the integration gain
+   is near one and a latch NMOS's offset reaches the input almost unscaled. A latch NMOS of
+   4 um2 brought sigma to 5.2 mV. Open.
+
+First comparator too slow for the capture instant
+   With the first comparator sizing, the sine bench read 28 non-monotone words and 11 codes at
+   tt. The comparators had not decided by the capture instant, 190 ps before the falling clock
+   edge, so the words held the previous sample, which near Nyquist has the other sign. The ramp
+   still passed, because a late decision there only repeats a word. Wider reset devices and
+   output buffers brought the sine to 16 codes and no bubble at tt, but the comparator bench
+   still takes 479 ps for a 1 mV overdrive at tt, and ss_cold makes no decision in the clock's
+   high phase. Open.
+
+Whole converter
+---------------
+
+Thresholds pulled towards mid-scale (open)
+   At tt the ramp's thresholds lie at about 0.73 of their ideal values (comparator 1 at
+   -194 mV, comparator 15 at +198 mV), which is 2.15 LSB of threshold error. The kickback bench
+   shows why. At the rising edge the dummies couple the clock onto every reference and input
+   node, by +130 to +280 mV, and the input devices then pull them 40 to 90 mV low while the
+   comparators integrate. The references and the inputs do not move alike. The reference pair
+   sits 26 mV off the input pair's common mode over the integration phase, and the differential
+   reference at comparator 1 is still 23 mV short at the next edge. The cure has to cut the
+   clock's direct coupling through the dummies and match the kick on the two pairs. Open.
+
+Power over the limit (open)
+   The sine bench draws 18.1 mW at tt, 19.1 mW with the encoder's budget, against 14 mW. The
+   clock buffer with the tails and dummies takes about 7.5 mW, because every dummy's channel
+   charge (312 fC a comparator each cycle) is paid by the clock. Each comparator takes about
+   0.4 mW. Open.
