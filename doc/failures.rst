@@ -19,6 +19,53 @@ Complex .ac vectors written under one name
    reader kept only the imaginary part. The reader now refuses repeated names, and the benches
    write real and imaginary parts as separate vectors.
 
+Reference buffer
+----------------
+
+Common-mode error of a diode-loaded CMFB
+   The first common-mode loop left the ladder 3 mV off, because the load current it had to
+   supply came from mirrors at different drain voltages. The loop now drives half-scale copies of
+   a first-stage half, so the balance holds by device ratio, within 2 mV at every corner without
+   mismatch.
+
+Common-mode phase margin of 12 degrees
+   The CMFB output node had a pole near 55 MHz. The half-scale copy, a 1.1 kohm degeneration
+   between the CMFB pair's tails and 2 pF Miller capacitors brought the margin to 55 to 61
+   degrees.
+
+Start-up detector held at its own threshold
+   A 0.5 um wide detector on tap 8 was weakened by narrow-width effects, and the buffer settled
+   with the ladder common mode at 0.40 to 0.51 V, where the aid lets go. A 2 um / 4 um detector
+   with a 4 um / 4 um pull-up fixed it. A copy drawn at 1/8 scale in place of 1/4 gave the same
+   symptom, fixed by the ratio.
+
+Slow common-mode trim loop
+   A slow loop that trimmed the common mode started at the supply and slewed, leaving the ladder
+   15 mV high for about 7 us after power-up. Speeding it up cost common-mode phase margin (47 to
+   49 degrees), so it was dropped.
+
+Cascodes and sinks at longer L
+   2 um cascodes pushed into triode at ff_hot and cut the first stage to 44.4 dB, and 2 um sinks
+   at the same W/L carried 65 uA in place of 40 uA, because the longer device has the lower
+   threshold. Both went back to 1 um.
+
+Output current over budget
+   Uncascoded mirrors gave 1.94 and 2.16 mA output sources and 5.4 mW at tt. A cascoded bias
+   reference and master bring the sources to 1.645 mA at tt and the buffer with the ladder to
+   4.76 mW.
+
+Start-up miss with best-case passives at 0 C
+   With ss transistors, best-case passives at 0 C, the first comparator edges pulled the
+   period-averaged span 3.7 to 4.7 mV down from a static value already 1.1 mV low, and the
+   start-up bench settled in 2012 ns (100 ns ramp) and 3002 ns (10 us ramp). A 3 pF capacitor
+   across the ladder ends and input resistors 93 ohm shorter than the feedback resistors, which
+   cover the 50 ohm reference source and the loop-gain error, brought it to 868 ns.
+
+Start-up bench too slow
+   ngspice's reset clears the save list, and a 10 ps print step capped the time step, so the
+   first start-up run grew to 1.3 GB in 18 minutes. The bench now saves after each reset and
+   takes a 1 ns maximum step while the clock is held.
+
 Reference network
 -----------------
 
