@@ -1,0 +1,62 @@
+threshold of an outer comparator with the input common mode moved
+.include $ROOT/build/netlists/quantizer.spice
+.include $ROOT/benches/fixture.inc
+
+* target is the ideal threshold of comparator 1 (-0.28) or 15 (+0.28), shift the input common
+* mode's move from 0.70 V. Both reach the control block through these two sources.
+.param target=-0.28 shift=0
+vtarget target 0 {target}
+vshift shift 0 {shift}
+
+vinp inp_src 0 0.70
+vinn inn_src 0 0.70
+
+.option method=gear reltol=1e-4
+.save v(vdd) v(clkd) v(q1) v(q15) v(target) v(shift)
+
+.control
+set num_threads=1
+* The parameters are read from an operating point into variables, which outlive its plot.
+op
+let read_goal = v(target)
+let read_shift = v(shift)
+set goal = $&read_goal
+set shift = $&read_shift
+setplot const
+let goal = $goal
+let cm = 0.70 + $shift
+let trip = goal
+let step = 0.008
+
+* SEARCH
+* Each step runs eight periods, so the references reach their clocked state, and reads the
+* output 190 ps before the eighth falling edge, where the encoder's register samples it.
+repeat 7
+  reset
+  let plus = cm + trip / 2
+  let minus = cm - trip / 2
+  alter vinp dc = $&plus
+  alter vinn dc = $&minus
+  tran 5p 8.3n
+  let half = v(vdd)[0] / 2
+  meas tran tfall when v(clkd)=$&half fall=8
+  let tread = tfall - 190p
+  if goal < 0
+    meas tran level find v(q1) at=$&tread
+  else
+    meas tran level find v(q15) at=$&tread
+  end
+  if level > half
+    let trip = trip - step
+  else
+    let trip = trip + step
+  end
+  let step = step / 2
+end
+
+let threshold_mv = trip * 1000
+let error_mv = (trip - goal) * 1000
+let shift_mv = cm * 1000 - 700
+print threshold_mv error_mv shift_mv
+.endc
+.end
