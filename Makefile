@@ -47,3 +47,14 @@ check: netlists
 
 clean:
 	rm -rf build spec
+
+# refnet layout, drawn by the kit's generators in Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/layout/refnet.mag
+
+build/layout/refnet.mag: layout/refnet.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/refnet.tcl </dev/null >magic.log 2>&1
+	@grep -q '^refnet bbox' build/layout/magic.log || (echo "$@: magic stopped, see build/layout/magic.log" && false)

@@ -1,0 +1,225 @@
+# SIZES
+set nmos_w 10.2         ;# total, um
+set nmos_l 0.5
+set nmos_nf 2
+set pmos_w 20.4
+set pmos_l 0.25
+set pmos_nf 4
+set segment_w 4
+set segment_l 13.03
+set mim_side 9.9
+
+# FLOORPLAN
+# Each tap owns one row of the gate array. The ladder stripes share the row
+# pitch, so every tap wire is the same straight run from its joint.
+set pitch 12.0
+set taps 15
+set contact_pitch_extra 0.38   ;# gate length to source/drain contact pitch in the generator
+set half [expr {max($nmos_w / $nmos_nf, $pmos_w / $pmos_nf) / 2.0}]
+
+set tap_strap [list [expr {-$half - 1.5}] [expr {-$half - 0.8}]]
+set rn_strap [list [expr {$half + 0.8}] [expr {$half + 1.3}]]
+set rp_strap [list [expr {$half + 1.8}] [expr {$half + 2.3}]]
+set joint_offset [expr {([lindex $tap_strap 0] + [lindex $tap_strap 1]) / 2.0}]
+
+proc half_width {nf l} {
+    global contact_pitch_extra
+    return [expr {$nf * ($l + $contact_pitch_extra) / 2.0 + 0.15}]
+}
+set nmos_half [half_width $nmos_nf $nmos_l]
+set pmos_half [half_width $pmos_nf $pmos_l]
+
+set vdd_rail {0.0 1.0}
+set nmos_p_x [expr {1.5 + $nmos_half}]
+set nmos_n_x [expr {$nmos_p_x + 2 * $nmos_half + 0.6}]
+set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.7}] [expr {$nmos_n_x + $nmos_half + 1.7}]]
+set well_left [expr {[lindex $vss_rail 1] + 1.0}]
+set pmos_n_x [expr {$well_left + 0.4 + $pmos_half}]
+set pmos_p_x [expr {$pmos_n_x + 2 * $pmos_half + 0.6}]
+set ntap_left [expr {$pmos_p_x + $pmos_half + 0.6}]
+set ntap_right [expr {$ntap_left + 0.8}]
+set well_right [expr {$ntap_right + 0.4}]
+set stack_x [expr {($ntap_left + $ntap_right) / 2.0}]
+set mim_x [expr {$stack_x - 0.6 - 0.5 - 0.6 - $mim_side / 2.0}]
+
+set ladder_x -9.0
+set head_inner 6.57      ;# head metal2 of the rotated rsil stripe
+set head_outer 7.57
+set head_half 1.93
+
+proc row_y {tap} {
+    global pitch
+    return [expr {($tap - 1) * $pitch + $pitch / 2.0}]
+}
+proc stripe_y {index} {
+    global pitch joint_offset
+    return [expr {[row_y 1] + $joint_offset + ($index - 1.5) * $pitch}]
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    global port_index
+    box $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make [incr port_index]
+}
+
+# DEVICES
+set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w [expr {$nmos_w / $nmos_nf}] \
+    l $nmos_l nf $nmos_nf viagate 0]
+set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w [expr {$pmos_w / $pmos_nf}] \
+    l $pmos_l nf $pmos_nf viagate 0]
+set stripe [magic::gencell_makecell sg13g2::rsil w $segment_w l $segment_l bar 0 guard 0]
+set mim [magic::gencell_makecell sg13g2::cap_cmim w $mim_side l $mim_side]
+
+load refnet
+box 0 0 0 0
+
+# LADDER
+# Stripe 0 and stripe 17 are the end dummies. Every joint runs from the right
+# head of one stripe, along the gap, to the left head of the next.
+for {set index 0} {$index < $taps + 3} {incr index} {
+    getcell $stripe child 0 0 parent $ladder_x [stripe_y $index] 90
+}
+set left_outer [expr {$ladder_x - $head_outer}]
+set left_inner [expr {$ladder_x - $head_inner}]
+set right_inner [expr {$ladder_x + $head_inner}]
+set right_outer [expr {$ladder_x + $head_outer}]
+
+for {set tap 1} {$tap <= $taps} {incr tap} {
+    set joint [expr {[row_y $tap] + $joint_offset}]
+    paint_box metal2 $right_inner [expr {[stripe_y $tap] - $head_half}] $right_outer [expr {$joint + 0.35}]
+    paint_box metal2 $left_outer [expr {$joint - 0.35}] $left_inner [expr {[stripe_y [expr {$tap + 1}]] + $head_half}]
+}
+
+# ladder ends
+set bottom_dummy [stripe_y 0]
+set top_dummy [stripe_y [expr {$taps + 2}]]
+paint_box metal2 $left_outer [expr {$bottom_dummy - $head_half - 1.0}] $left_inner [expr {[stripe_y 1] + $head_half}]
+paint_box metal2 $right_inner [expr {$bottom_dummy - $head_half - 1.0}] $right_outer [expr {$bottom_dummy + $head_half}]
+paint_box metal2 $left_outer [expr {$bottom_dummy - $head_half - 1.0}] $right_outer [expr {$bottom_dummy - $head_half - 0.3}]
+paint_box metal2 $right_inner [expr {[stripe_y [expr {$taps + 1}]] - $head_half}] $right_outer [expr {$top_dummy + $head_half + 1.0}]
+paint_box metal2 $left_outer [expr {$top_dummy - $head_half}] $left_inner [expr {$top_dummy + $head_half + 1.0}]
+paint_box metal2 $left_outer [expr {$top_dummy + $head_half + 0.3}] $right_outer [expr {$top_dummy + $head_half + 1.0}]
+
+# RAILS
+set array_bottom -6.0
+set array_top [expr {$taps * $pitch + 6.5}]
+paint_box metal1 {*}[lindex $vdd_rail 0] $array_bottom [lindex $vdd_rail 1] $array_top
+paint_box metal1 [lindex $vss_rail 0] $array_bottom [lindex $vss_rail 1] $array_top
+paint_box psd [expr {[lindex $vss_rail 0] + 0.1}] [expr {$array_bottom + 0.2}] \
+    [expr {[lindex $vss_rail 1] - 0.1}] [expr {$array_top - 0.2}]
+paint_box psc [expr {[lindex $vss_rail 0] + 0.1}] [expr {$array_bottom + 0.2}] \
+    [expr {[lindex $vss_rail 1] - 0.1}] [expr {$array_top - 0.2}]
+
+# MIM bottom plates, one vss sheet fed at both ends
+paint_box metal5 [expr {$mim_x - $mim_side / 2.0 - 0.6}] $array_bottom \
+    [expr {$mim_x + $mim_side / 2.0 + 0.6}] $array_top
+foreach y [list [expr {$array_bottom + 0.5}] [expr {$array_top - 2.5}]] {
+    foreach via {via1 via2 via3 via4} {
+        paint_box $via [lindex $vss_rail 0] $y [lindex $vss_rail 1] [expr {$y + 2.0}]
+    }
+}
+
+# GATE ARRAY
+# Sources face the tap strap below, drains face the comparator straps above.
+# The refp gate pair sits outside the refn pair so that their straps nest.
+proc draw_gate {cell x yc nf l side} {
+    global contact_pitch_extra half tap_strap rn_strap rp_strap
+    getcell $cell child 0 0 parent $x $yc
+    set contact [expr {$l + $contact_pitch_extra}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$x + ($i - $nf / 2.0) * $contact}]
+        if {$i % 2 == 0} {
+            paint_box metal2 [expr {$cx - 0.1}] [expr {$yc + [lindex $tap_strap 0]}] \
+                [expr {$cx + 0.1}] [expr {$yc - $half + 0.3}]
+        } else {
+            set strap [expr {$side eq "rp" ? $rp_strap : $rn_strap}]
+            paint_box metal2 [expr {$cx - 0.1}] [expr {$yc + $half - 0.3}] \
+                [expr {$cx + 0.1}] [expr {$yc + [lindex $strap 1]}]
+        }
+    }
+}
+
+proc gate_bars {x0 x1 yc} {
+    global half
+    paint_box metal1 $x0 [expr {$yc + $half + 0.115}] $x1 [expr {$yc + $half + 0.5}]
+    paint_box metal1 $x0 [expr {$yc - $half - 0.5}] $x1 [expr {$yc - $half - 0.115}]
+}
+
+set nmos_pad [expr {($nmos_nf / 2.0 - 0.5) * ($nmos_l + $contact_pitch_extra) + 0.215}]
+set pmos_pad [expr {($pmos_nf / 2.0 - 0.5) * ($pmos_l + $contact_pitch_extra) + 0.215}]
+set nmos_drain [expr {($nmos_nf / 2.0 - 1) * ($nmos_l + $contact_pitch_extra) + 0.1}]
+set pmos_drain [expr {($pmos_nf / 2.0 - 1) * ($pmos_l + $contact_pitch_extra) + 0.1}]
+
+for {set tap 1} {$tap <= $taps} {incr tap} {
+    set yc [row_y $tap]
+    set partner [expr {$taps + 1 - $tap}]
+
+    draw_gate $nmos $nmos_p_x $yc $nmos_nf $nmos_l rp
+    draw_gate $nmos $nmos_n_x $yc $nmos_nf $nmos_l rn
+    draw_gate $pmos $pmos_n_x $yc $pmos_nf $pmos_l rn
+    draw_gate $pmos $pmos_p_x $yc $pmos_nf $pmos_l rp
+
+    # gates
+    gate_bars [lindex $vdd_rail 0] [expr {$nmos_n_x + $nmos_pad}] $yc
+    gate_bars [lindex $vss_rail 0] [expr {$pmos_p_x + $pmos_pad}] $yc
+
+    # tap well
+    paint_box nwell $well_left [expr {$yc - $half - 0.45}] $well_right [expr {$yc + $half + 0.45}]
+    paint_box nsd $ntap_left [expr {$yc - $half}] $ntap_right [expr {$yc + $half}]
+    paint_box nsc $ntap_left [expr {$yc - $half}] $ntap_right [expr {$yc + $half}]
+
+    # straps
+    set tap_y0 [expr {$yc + [lindex $tap_strap 0]}]
+    set tap_y1 [expr {$yc + [lindex $tap_strap 1]}]
+    paint_box metal2 $left_outer $tap_y0 $ntap_right $tap_y1
+    paint_box metal1 $ntap_left $tap_y0 $ntap_right [expr {$yc + $half}]
+    paint_box via1 $ntap_left $tap_y0 $ntap_right $tap_y1
+    set rn_y0 [expr {$yc + [lindex $rn_strap 0]}]
+    set rn_y1 [expr {$yc + [lindex $rn_strap 1]}]
+    paint_box metal2 [expr {$nmos_n_x - $nmos_drain}] $rn_y0 [expr {$pmos_n_x + $pmos_drain}] $rn_y1
+    set rp_y0 [expr {$yc + [lindex $rp_strap 0]}]
+    set rp_y1 [expr {$yc + [lindex $rp_strap 1]}]
+    paint_box metal2 [expr {$nmos_p_x - $nmos_drain}] $rp_y0 [expr {$pmos_p_x + $pmos_drain}] $rp_y1
+
+    # tap capacitor, top plate reached through a stack on the well tie
+    getcell $mim child 0 0 parent $mim_x $yc
+    foreach via {via1 via2 via3 via4} {
+        paint_box $via [expr {$stack_x - 0.4}] [expr {$yc - 0.5}] [expr {$stack_x + 0.4}] [expr {$yc + 0.5}]
+    }
+    paint_box metal5 [expr {$stack_x - 0.6}] [expr {$yc - 0.6}] [expr {$stack_x + 0.6}] [expr {$yc + 0.6}]
+    paint_box via5 [expr {$stack_x - 0.35}] [expr {$yc - 0.35}] [expr {$stack_x + 0.35}] [expr {$yc + 0.35}]
+    paint_box metal6 [expr {$mim_x + $mim_side / 2.0 - 0.7}] [expr {$yc - 0.9}] \
+        [expr {$stack_x + 0.9}] [expr {$yc + 0.9}]
+
+    set rp_label($tap) [list $rp_y0 $rp_y1]
+    set rn_label($partner) [list $rn_y0 $rn_y1]
+    set tap_label($tap) [list $tap_y0 $tap_y1]
+}
+
+# PORTS
+set port_index 0
+port_label vdd metal1 {*}[lindex $vdd_rail 0] 0 [lindex $vdd_rail 1] 1
+port_label vss metal1 [lindex $vss_rail 0] 0 [lindex $vss_rail 1] 1
+port_label top metal2 $left_outer [expr {$top_dummy + $head_half + 0.3}] $right_outer [expr {$top_dummy + $head_half + 1.0}]
+port_label bot metal2 $left_outer [expr {$bottom_dummy - $head_half - 1.0}] $right_outer [expr {$bottom_dummy - $head_half - 0.3}]
+port_label t8 metal2 [lindex $vdd_rail 0] {*}[lindex $tap_label(8) 0] [lindex $vdd_rail 1] [lindex $tap_label(8) 1]
+for {set index 1} {$index <= $taps} {incr index} {
+    port_label rp$index metal2 $nmos_p_x [lindex $rp_label($index) 0] [expr {$nmos_p_x + 1}] [lindex $rp_label($index) 1]
+}
+for {set index 1} {$index <= $taps} {incr index} {
+    port_label rn$index metal2 $nmos_n_x [lindex $rn_label($index) 0] [expr {$nmos_n_x + 1}] [lindex $rn_label($index) 1]
+}
+
+# WRITE
+select top cell
+puts "refnet bbox [box values]"
+cellname delete (UNNAMED)
+writeall force
+gds write refnet.gds
+quit -noprompt
