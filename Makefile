@@ -58,3 +58,6 @@ build/layout/refnet.mag: layout/refnet.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/refnet.tcl </dev/null >magic.log 2>&1
 	@grep -q '^refnet bbox' build/layout/magic.log || (echo "$@: magic stopped, see build/layout/magic.log" && false)
+
+# drawn blocks are built before their sign-off
+check: layout

@@ -238,6 +238,116 @@ ff, 1.08 V, 95 C, best-case passives  566            126 (tap 8)   5.00
 ff, 1.32 V, 0 C, best-case passives   347            83 (tap 8)    3.99
 ===================================== ============== ============= ===========
 
+Layout
+------
+
+The layout is drawn by ``layout/refnet.tcl`` in Magic with the kit's device generators, and
+``make layout`` writes ``build/layout/refnet.mag`` with its generated cells and a GDS copy. Every
+tap owns one row of the gate array at a pitch of 12 um, and the ladder stripes share that pitch,
+so each tap, its gates, its well and its MIM are translated copies of one another.
+
+.. image:: refnet_layout.png
+
+The picture is drawn by ``doc/refnet_layout.py`` (``klayout -zz -r doc/refnet_layout.py`` after
+``make layout``) and shows the cell turned a quarter left, with the ladder at the bottom.
+
+- The ladder is one column of 18 rsil stripes of W 4 um and L 13.03 um, turned so that the heads
+  sit left and right. Each joint runs in Metal2 from the right head of one segment along the gap
+  to the left head of the next, and continues into its row as the tap strap. The end dummies
+  have both heads on ``bot`` and ``top``.
+- A row holds, from the left, the ``vdd`` rail, the two NMOS, the ``vss`` rail over its substrate
+  tie, and the tap's n-well with the two PMOS and the well tie. The NMOS has 2 fingers and the
+  PMOS 4, all 5.1 um wide, so both devices share one finger height.
+- Sources face the tap strap below the devices and drains face the comparator straps above. The
+  refp gates sit outside the refn gates, so the two comparator straps nest without crossing.
+- The 9.9 um MIM of each tap sits over its row. Its Metal5 bottom plate is one ``vss`` sheet over
+  the whole array, fed from the ``vss`` rail at both ends. Its top plate reaches the tap through a
+  TopMetal1 tab and a via stack on the well tie.
+- Every port is labelled on metal in the top cell. The comparator-side ports are labelled on
+  their straps inside the row, and the routes to the comparators are left to the top level.
+
+The cell measures 34.0 um by 209.9 um (7141.5 um2 as signoff reports it), against the 3000 um2
+target. The ladder column (about 15 um by 210 um) carries no MIM, and the rows are wider than the
+MIM plates, so about half of the area is not under a capacitor. The widths, lengths and finger
+counts are set at the top of the script and the row adapts to them. A finger height above about
+5.5 um no longer fits the 12 um pitch.
+
+Sign-off
+~~~~~~~~
+
+``signoff/refnet.toml`` (kind analog) checks the layout at tt, ss_cold and ff_hot with the bench
+``refnet_ratio``, which drives the ladder from 0.86 V and 0.54 V through the 5 ohm stand-in and
+reads R1 and R2 of tap 8 at 100 kHz with the comparator side open.
+
+============================ ====================== ==================
+Check                        Result                 Bound
+============================ ====================== ==================
+DRC (KLayout deck)           no violation           zero
+LVS (netgen)                 match                  match
+R2/R1, tap 8, tt             3.16                   at least 3
+R2/R1, tap 8, every corner   2.10 (ff_hot)          at least 2
+Area                         7141.5 um2             3000 um2 target
+============================ ====================== ==================
+
+On the extracted netlist, R1 and R2 of tap 8 come out as follows.
+
+======= ========== ========== =====
+Corner  R1 (ohm)   R2 (ohm)   R2/R1
+======= ========== ========== =====
+tt      102.3      323.0      3.16
+ss_cold 105.5      548.3      5.20
+ff_hot  108.3      227.0      2.10
+======= ========== ========== =====
+
+Density and antenna rules were not run. The planted fault ``missing_tap_via`` removes the
+TopVia1 of tap 5, which leaves its MIM top plate floating, and LVS reports it.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The extraction is capacitance only, and every tap extracts alike (within 0.3 fF at the two end
+taps). The schematic's estimates left the schematic with the layout key.
+
+================== ============ ============================================================
+Net                Extracted    Schematic estimate and remarks
+================== ============ ============================================================
+tap (t1 to t15)    26.6 fF      5 fF of tap wire and 15 fF of well. Of the extracted value,
+                                11.1 fF is to ``vss``, 11.4 fF to the two comparator-side nets
+                                of the tap and 2.0 fF to ``vdd``.
+rp1 to rp15        8.7 fF       The 20 fF route estimate is wire outside refnet. Of the
+                                extracted value, 5.7 fF is to the tap.
+rn1 to rn15        8.1 fF       As rp, with 5.7 fF to the tap.
+================== ============ ============================================================
+
+Note that Magic's extraction rules for the kit hold no n-well junction capacitance, and the
+device models do not hold it either. The well of each tap (8.4 um by 6.0 um) therefore adds
+nothing to C1 in the extracted netlist, where the schematic had 15 fF.
+
+The 5.7 fF between each comparator-side net and its tap bridges the gate, as the channel does.
+Each rsil body also extracts as a net of its own, coupled to its two heads by about 0.4 fF and to
+``vss`` by about 6 fF, so the body's capacitance is lost from the ladder nodes. The ladder is
+driven from low impedance, so neither term was changed in this cut.
+
+Filter on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``refnet_filter`` ran once on the extracted netlist at the three corners, from a copy of
+``blocks/refnet.toml`` that adds refnet's layout key, with the comparator and clkbuf schematics of
+this tree. Neither the 20 fF comparator route nor the well junction is in these figures, so the
+roots are low by the time constant of those loads.
+
+======= ============================= ============================== ===================
+Corner  Worst root, clock low (ps)    Worst root, clock high (ps)    Least R2/R1
+======= ============================= ============================== ===================
+tt      89.0 (tap 8)                  101.4 (tap 8)                  3.16 (tap 8)
+ss_cold 130.4 (tap 4)                 150.6 (tap 4)                  5.20 (tap 8)
+ff_hot  78.6 (tap 8)                  88.5 (tap 8)                   2.10 (tap 8)
+======= ============================= ============================== ===================
+
+At tap 8 and tt the extracted C1 is 286 fF and C2 187 fF with the clock low. The buffer's
+stability bench at tt gives the same phase margins on the extracted netlist as on the schematic
+(72.8 degrees differential, 57.4 degrees common mode).
+
 Status
 ------
 

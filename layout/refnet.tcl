@@ -43,9 +43,9 @@ set stack_x [expr {($ntap_left + $ntap_right) / 2.0}]
 set mim_x [expr {$stack_x - 0.6 - 0.5 - 0.6 - $mim_side / 2.0}]
 
 set ladder_x -9.0
-set head_inner 6.57      ;# head metal2 of the rotated rsil stripe
-set head_outer 7.57
-set head_half 1.93
+set head_inner [expr {$segment_l / 2.0 + 0.055}]   ;# inner edge of the head's Metal2
+set head_outer [expr {$head_inner + 1.0}]
+set head_half [expr {$segment_w / 2.0 - 0.07}]
 
 proc row_y {tap} {
     global pitch
