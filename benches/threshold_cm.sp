@@ -26,12 +26,13 @@ setplot const
 let goal = $goal
 let cm = 0.70 + $shift
 let trip = goal
-let step = 0.008
+let step = 0.016
 
 * SEARCH
-* Each step runs eight periods, so the references reach their clocked state, and reads the
-* output 190 ps before the eighth falling edge, where the encoder's register samples it.
-repeat 7
+* The search covers 32 mV either side of the ideal threshold in 0.125 mV steps. Each step runs
+* eight periods, so the references reach their clocked state, and reads the output 190 ps before
+* the eighth falling edge, where the encoder's register samples it.
+repeat 8
   reset
   let plus = cm + trip / 2
   let minus = cm - trip / 2
@@ -54,9 +55,14 @@ repeat 7
   let step = step / 2
 end
 
+* A threshold that the search could not bracket reads as saturated, and its figure is not a finding.
+let saturated = 0
+if abs(trip - goal) > 0.0315
+  let saturated = 1
+end
 let threshold_mv = trip * 1000
 let error_mv = (trip - goal) * 1000
 let shift_mv = cm * 1000 - 700
-print threshold_mv error_mv shift_mv
+print threshold_mv error_mv shift_mv saturated
 .endc
 .end
