@@ -11,15 +11,15 @@ set mim_side 9.9
 
 # FLOORPLAN
 # Each tap owns one row of the gate array. The ladder stripes share the row
-# pitch, so every tap wire is the same straight run from its joint.
-set pitch 12.0
+# pitch, so every tap wire is the same straight run from its joint. The pitch
+# is held by the 1.8 um between the n-wells of neighbouring taps.
+set pitch 8.0
 set taps 15
 set contact_pitch_extra 0.38   ;# gate length to source/drain contact pitch in the generator
 set half [expr {max($nmos_w / $nmos_nf, $pmos_w / $pmos_nf) / 2.0}]
 
-set tap_strap [list [expr {-$half - 1.5}] [expr {-$half - 0.8}]]
-set rn_strap [list [expr {$half + 0.8}] [expr {$half + 1.3}]]
-set rp_strap [list [expr {$half + 1.8}] [expr {$half + 2.3}]]
+set tap_strap [list [expr {-$half - 1.35}] [expr {-$half - 0.75}]]
+set drain_strap [list [expr {$half + 0.7}] [expr {$half + 1.2}]]   ;# rn in Metal2, rp in Metal3
 set joint_offset [expr {([lindex $tap_strap 0] + [lindex $tap_strap 1]) / 2.0}]
 
 proc half_width {nf l} {
@@ -29,23 +29,28 @@ proc half_width {nf l} {
 set nmos_half [half_width $nmos_nf $nmos_l]
 set pmos_half [half_width $pmos_nf $pmos_l]
 
-set vdd_rail {0.0 1.0}
-set nmos_p_x [expr {1.5 + $nmos_half}]
-set nmos_n_x [expr {$nmos_p_x + 2 * $nmos_half + 0.6}]
-set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.7}] [expr {$nmos_n_x + $nmos_half + 1.7}]]
-set well_left [expr {[lindex $vss_rail 1] + 1.0}]
+set vdd_rail {0.0 0.8}
+set nmos_p_x [expr {1.1 + $nmos_half}]
+set nmos_n_x [expr {$nmos_p_x + 2 * $nmos_half + 0.3}]
+set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.4}] [expr {$nmos_n_x + $nmos_half + 1.4}]]
+set well_left [expr {[lindex $vss_rail 1] + 0.5}]
 set pmos_n_x [expr {$well_left + 0.4 + $pmos_half}]
-set pmos_p_x [expr {$pmos_n_x + 2 * $pmos_half + 0.6}]
-set ntap_left [expr {$pmos_p_x + $pmos_half + 0.6}]
+set pmos_p_x [expr {$pmos_n_x + 2 * $pmos_half + 0.3}]
+set ntap_left [expr {$pmos_p_x + $pmos_half + 0.5}]
 set ntap_right [expr {$ntap_left + 0.8}]
-set well_right [expr {$ntap_right + 0.4}]
-set stack_x [expr {($ntap_left + $ntap_right) / 2.0}]
-set mim_x [expr {$stack_x - 0.6 - 0.5 - 0.6 - $mim_side / 2.0}]
+set well_right [expr {$ntap_right + 0.3}]
 
-set ladder_x -9.0
+set ladder_x -8.0
 set head_inner [expr {$segment_l / 2.0 + 0.055}]   ;# inner edge of the head's Metal2
 set head_outer [expr {$head_inner + 1.0}]
 set head_half [expr {$segment_w / 2.0 - 0.07}]
+
+# MIM columns
+# Odd taps put their MIM over the ladder and even taps over the gates, each
+# centred on its own tap strap, where the top plate's via stack lands.
+set stack_reach [expr {$mim_side / 2.0 + 0.6 + 0.5 + 0.6}]
+set mim_left [expr {$ladder_x - $head_outer + $mim_side / 2.0 + 0.6}]
+set mim_right [expr {$mim_left + 2 * $stack_reach}]
 
 proc row_y {tap} {
     global pitch
@@ -92,8 +97,8 @@ set right_outer [expr {$ladder_x + $head_outer}]
 
 for {set tap 1} {$tap <= $taps} {incr tap} {
     set joint [expr {[row_y $tap] + $joint_offset}]
-    paint_box metal2 $right_inner [expr {[stripe_y $tap] - $head_half}] $right_outer [expr {$joint + 0.35}]
-    paint_box metal2 $left_outer [expr {$joint - 0.35}] $left_inner [expr {[stripe_y [expr {$tap + 1}]] + $head_half}]
+    paint_box metal2 $right_inner [expr {[stripe_y $tap] - $head_half}] $right_outer [expr {$joint + 0.3}]
+    paint_box metal2 $left_outer [expr {$joint - 0.3}] $left_inner [expr {[stripe_y [expr {$tap + 1}]] + $head_half}]
 }
 
 # ladder ends
@@ -107,8 +112,8 @@ paint_box metal2 $left_outer [expr {$top_dummy - $head_half}] $left_inner [expr 
 paint_box metal2 $left_outer [expr {$top_dummy + $head_half + 0.3}] $right_outer [expr {$top_dummy + $head_half + 1.0}]
 
 # RAILS
-set array_bottom -6.0
-set array_top [expr {$taps * $pitch + 6.5}]
+set array_bottom -4.5
+set array_top [expr {$taps * $pitch + 4.5}]
 paint_box metal1 {*}[lindex $vdd_rail 0] $array_bottom [lindex $vdd_rail 1] $array_top
 paint_box metal1 [lindex $vss_rail 0] $array_bottom [lindex $vss_rail 1] $array_top
 paint_box psd [expr {[lindex $vss_rail 0] + 0.1}] [expr {$array_bottom + 0.2}] \
@@ -116,9 +121,8 @@ paint_box psd [expr {[lindex $vss_rail 0] + 0.1}] [expr {$array_bottom + 0.2}] \
 paint_box psc [expr {[lindex $vss_rail 0] + 0.1}] [expr {$array_bottom + 0.2}] \
     [expr {[lindex $vss_rail 1] - 0.1}] [expr {$array_top - 0.2}]
 
-# MIM bottom plates, one vss sheet fed at both ends
-paint_box metal5 [expr {$mim_x - $mim_side / 2.0 - 0.6}] $array_bottom \
-    [expr {$mim_x + $mim_side / 2.0 + 0.6}] $array_top
+# MIM bottom plates, one vss sheet over ladder and gates, fed at both ends
+paint_box metal5 $left_outer $array_bottom $well_right $array_top
 foreach y [list [expr {$array_bottom + 0.5}] [expr {$array_top - 2.5}]] {
     foreach via {via1 via2 via3 via4} {
         paint_box $via [lindex $vss_rail 0] $y [lindex $vss_rail 1] [expr {$y + 2.0}]
@@ -127,9 +131,10 @@ foreach y [list [expr {$array_bottom + 0.5}] [expr {$array_top - 2.5}]] {
 
 # GATE ARRAY
 # Sources face the tap strap below, drains face the comparator straps above.
-# The refp gate pair sits outside the refn pair so that their straps nest.
+# The refp gate pair sits outside the refn pair, and its strap runs in Metal3
+# over the refn strap.
 proc draw_gate {cell x yc nf l side} {
-    global contact_pitch_extra half tap_strap rn_strap rp_strap
+    global contact_pitch_extra half tap_strap drain_strap
     getcell $cell child 0 0 parent $x $yc
     set contact [expr {$l + $contact_pitch_extra}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -137,10 +142,14 @@ proc draw_gate {cell x yc nf l side} {
         if {$i % 2 == 0} {
             paint_box metal2 [expr {$cx - 0.1}] [expr {$yc + [lindex $tap_strap 0]}] \
                 [expr {$cx + 0.1}] [expr {$yc - $half + 0.3}]
-        } else {
-            set strap [expr {$side eq "rp" ? $rp_strap : $rn_strap}]
+        } elseif {$side eq "rn"} {
             paint_box metal2 [expr {$cx - 0.1}] [expr {$yc + $half - 0.3}] \
-                [expr {$cx + 0.1}] [expr {$yc + [lindex $strap 1]}]
+                [expr {$cx + 0.1}] [expr {$yc + [lindex $drain_strap 1]}]
+        } else {
+            paint_box metal2 [expr {$cx - 0.1}] [expr {$yc + $half - 0.3}] \
+                [expr {$cx + 0.1}] [expr {$yc + [lindex $drain_strap 0]}]
+            paint_box via2 [expr {$cx - 0.25}] [expr {$yc + [lindex $drain_strap 0]}] \
+                [expr {$cx + 0.25}] [expr {$yc + [lindex $drain_strap 1]}]
         }
     }
 }
@@ -180,25 +189,28 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
     paint_box metal2 $left_outer $tap_y0 $ntap_right $tap_y1
     paint_box metal1 $ntap_left $tap_y0 $ntap_right [expr {$yc + $half}]
     paint_box via1 $ntap_left $tap_y0 $ntap_right $tap_y1
-    set rn_y0 [expr {$yc + [lindex $rn_strap 0]}]
-    set rn_y1 [expr {$yc + [lindex $rn_strap 1]}]
-    paint_box metal2 [expr {$nmos_n_x - $nmos_drain}] $rn_y0 [expr {$pmos_n_x + $pmos_drain}] $rn_y1
-    set rp_y0 [expr {$yc + [lindex $rp_strap 0]}]
-    set rp_y1 [expr {$yc + [lindex $rp_strap 1]}]
-    paint_box metal2 [expr {$nmos_p_x - $nmos_drain}] $rp_y0 [expr {$pmos_p_x + $pmos_drain}] $rp_y1
+    set drain_y0 [expr {$yc + [lindex $drain_strap 0]}]
+    set drain_y1 [expr {$yc + [lindex $drain_strap 1]}]
+    paint_box metal2 [expr {$nmos_n_x - $nmos_drain}] $drain_y0 [expr {$pmos_n_x + $pmos_drain}] $drain_y1
+    paint_box metal3 [expr {$nmos_p_x - 0.25}] $drain_y0 [expr {$pmos_p_x + $pmos_drain + 0.15}] $drain_y1
 
-    # tap capacitor, top plate reached through a stack on the well tie
-    getcell $mim child 0 0 parent $mim_x $yc
-    foreach via {via1 via2 via3 via4} {
-        paint_box $via [expr {$stack_x - 0.4}] [expr {$yc - 0.5}] [expr {$stack_x + 0.4}] [expr {$yc + 0.5}]
+    # tap capacitor, top plate reached through a stack on the tap strap
+    set joint [expr {$yc + $joint_offset}]
+    set mim_x [expr {$tap % 2 ? $mim_left : $mim_right}]
+    set stack_x [expr {$mim_x + $stack_reach}]
+    getcell $mim child 0 0 parent $mim_x $joint
+    box [expr {$stack_x - 1.0}] [expr {$joint - 1.0}] [expr {$stack_x + 1.0}] [expr {$joint + 1.0}]
+    erase metal5
+    foreach via {via2 via3 via4} {
+        paint_box $via [expr {$stack_x - 0.4}] $tap_y0 [expr {$stack_x + 0.4}] $tap_y1
     }
-    paint_box metal5 [expr {$stack_x - 0.6}] [expr {$yc - 0.6}] [expr {$stack_x + 0.6}] [expr {$yc + 0.6}]
-    paint_box via5 [expr {$stack_x - 0.35}] [expr {$yc - 0.35}] [expr {$stack_x + 0.35}] [expr {$yc + 0.35}]
-    paint_box metal6 [expr {$mim_x + $mim_side / 2.0 - 0.7}] [expr {$yc - 0.9}] \
-        [expr {$stack_x + 0.9}] [expr {$yc + 0.9}]
+    paint_box metal5 [expr {$stack_x - 0.6}] [expr {$joint - 0.6}] [expr {$stack_x + 0.6}] [expr {$joint + 0.6}]
+    paint_box via5 [expr {$stack_x - 0.35}] [expr {$joint - 0.35}] [expr {$stack_x + 0.35}] [expr {$joint + 0.35}]
+    paint_box metal6 [expr {$mim_x + $mim_side / 2.0 - 0.7}] [expr {$joint - 0.9}] \
+        [expr {$stack_x + 0.9}] [expr {$joint + 0.9}]
 
-    set rp_label($tap) [list $rp_y0 $rp_y1]
-    set rn_label($partner) [list $rn_y0 $rn_y1]
+    set drain_label($tap) [list $drain_y0 $drain_y1]
+    set rn_label($partner) [list $drain_y0 $drain_y1]
     set tap_label($tap) [list $tap_y0 $tap_y1]
 }
 
@@ -210,7 +222,7 @@ port_label top metal2 $left_outer [expr {$top_dummy + $head_half + 0.3}] $right_
 port_label bot metal2 $left_outer [expr {$bottom_dummy - $head_half - 1.0}] $right_outer [expr {$bottom_dummy - $head_half - 0.3}]
 port_label t8 metal2 [lindex $vdd_rail 0] {*}[lindex $tap_label(8) 0] [lindex $vdd_rail 1] [lindex $tap_label(8) 1]
 for {set index 1} {$index <= $taps} {incr index} {
-    port_label rp$index metal2 $nmos_p_x [lindex $rp_label($index) 0] [expr {$nmos_p_x + 1}] [lindex $rp_label($index) 1]
+    port_label rp$index metal3 $nmos_p_x [lindex $drain_label($index) 0] [expr {$nmos_p_x + 1}] [lindex $drain_label($index) 1]
 }
 for {set index 1} {$index <= $taps} {incr index} {
     port_label rn$index metal2 $nmos_n_x [lindex $rn_label($index) 0] [expr {$nmos_n_x + 1}] [lindex $rn_label($index) 1]
