@@ -40,9 +40,9 @@ set ntap_left [expr {$pmos_p_x + $pmos_half + 0.5}]
 set ntap_right [expr {$ntap_left + 0.8}]
 set well_right [expr {$ntap_right + 0.3}]
 
-set ladder_x -8.0
-set head_inner [expr {$segment_l / 2.0 + 0.055}]   ;# inner edge of the head's Metal2
-set head_outer [expr {$head_inner + 1.0}]
+set ladder_x -7.2
+set head_outer [expr {$segment_l / 2.0 + 0.345}]   ;# outer edge of the head's Metal2
+set head_inner [expr {$head_outer - 1.0}]
 set head_half [expr {$segment_w / 2.0 - 0.07}]
 
 # MIM columns
