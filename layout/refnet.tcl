@@ -29,14 +29,14 @@ proc half_width {nf l} {
 set nmos_half [half_width $nmos_nf $nmos_l]
 set pmos_half [half_width $pmos_nf $pmos_l]
 
-set vdd_rail {0.0 0.8}
-set nmos_p_x [expr {1.1 + $nmos_half}]
-set nmos_n_x [expr {$nmos_p_x + 2 * $nmos_half + 0.3}]
-set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.4}] [expr {$nmos_n_x + $nmos_half + 1.4}]]
-set well_left [expr {[lindex $vss_rail 1] + 0.5}]
-set pmos_n_x [expr {$well_left + 0.4 + $pmos_half}]
-set pmos_p_x [expr {$pmos_n_x + 2 * $pmos_half + 0.3}]
-set ntap_left [expr {$pmos_p_x + $pmos_half + 0.5}]
+set vdd_rail {0.0 0.6}
+set nmos_p_x [expr {0.85 + $nmos_half}]
+set nmos_n_x [expr {$nmos_p_x + $nmos_nf * ($nmos_l + $contact_pitch_extra)}]
+set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.25}] [expr {$nmos_n_x + $nmos_half + 1.25}]]
+set well_left [expr {[lindex $vss_rail 1] + 0.25}]
+set pmos_n_x [expr {$well_left + 0.35 + $pmos_half}]
+set pmos_p_x [expr {$pmos_n_x + $pmos_nf * ($pmos_l + $contact_pitch_extra)}]
+set ntap_left [expr {$pmos_p_x + $pmos_half + 0.35}]
 set ntap_right [expr {$ntap_left + 0.8}]
 set well_right [expr {$ntap_right + 0.3}]
 
