@@ -13,13 +13,13 @@ set mim_side 9.9
 # Each tap owns one row of the gate array. The ladder stripes share the row
 # pitch, so every tap wire is the same straight run from its joint. The pitch
 # is held by the 1.8 um between the n-wells of neighbouring taps.
-set pitch 8.0
+set pitch 7.7
 set taps 15
 set contact_pitch_extra 0.38   ;# gate length to source/drain contact pitch in the generator
 set half [expr {max($nmos_w / $nmos_nf, $pmos_w / $pmos_nf) / 2.0}]
 
-set tap_strap [list [expr {-$half - 1.35}] [expr {-$half - 0.75}]]
-set drain_strap [list [expr {$half + 0.7}] [expr {$half + 1.2}]]   ;# rn in Metal2, rp in Metal3
+set tap_strap [list [expr {-$half - 1.25}] [expr {-$half - 0.75}]]
+set drain_strap [list [expr {$half + 0.6}] [expr {$half + 1.1}]]   ;# rn in Metal2, rp in Metal3
 set joint_offset [expr {([lindex $tap_strap 0] + [lindex $tap_strap 1]) / 2.0}]
 
 proc half_width {nf l} {
@@ -97,8 +97,8 @@ set right_outer [expr {$ladder_x + $head_outer}]
 
 for {set tap 1} {$tap <= $taps} {incr tap} {
     set joint [expr {[row_y $tap] + $joint_offset}]
-    paint_box metal2 $right_inner [expr {[stripe_y $tap] - $head_half}] $right_outer [expr {$joint + 0.3}]
-    paint_box metal2 $left_outer [expr {$joint - 0.3}] $left_inner [expr {[stripe_y [expr {$tap + 1}]] + $head_half}]
+    paint_box metal2 $right_inner [expr {[stripe_y $tap] - $head_half}] $right_outer [expr {$joint + 0.25}]
+    paint_box metal2 $left_outer [expr {$joint - 0.25}] $left_inner [expr {[stripe_y [expr {$tap + 1}]] + $head_half}]
 }
 
 # ladder ends
@@ -179,7 +179,7 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
     gate_bars [lindex $vss_rail 0] [expr {$pmos_p_x + $pmos_pad}] $yc
 
     # tap well
-    paint_box nwell $well_left [expr {$yc - $half - 0.45}] $well_right [expr {$yc + $half + 0.45}]
+    paint_box nwell $well_left [expr {$yc - $half - 0.35}] $well_right [expr {$yc + $half + 0.35}]
     paint_box nsd $ntap_left [expr {$yc - $half}] $ntap_right [expr {$yc + $half}]
     paint_box nsc $ntap_left [expr {$yc - $half}] $ntap_right [expr {$yc + $half}]
 
