@@ -102,14 +102,18 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
 }
 
 # ladder ends
+# Each end dummy has both heads on its end net, which crosses the ladder in the
+# gap beside the dummy where no joint runs.
 set bottom_dummy [stripe_y 0]
 set top_dummy [stripe_y [expr {$taps + 2}]]
-paint_box metal2 $left_outer [expr {$bottom_dummy - $head_half - 1.0}] $left_inner [expr {[stripe_y 1] + $head_half}]
-paint_box metal2 $right_inner [expr {$bottom_dummy - $head_half - 1.0}] $right_outer [expr {$bottom_dummy + $head_half}]
-paint_box metal2 $left_outer [expr {$bottom_dummy - $head_half - 1.0}] $right_outer [expr {$bottom_dummy - $head_half - 0.3}]
-paint_box metal2 $right_inner [expr {[stripe_y [expr {$taps + 1}]] - $head_half}] $right_outer [expr {$top_dummy + $head_half + 1.0}]
-paint_box metal2 $left_outer [expr {$top_dummy - $head_half}] $left_inner [expr {$top_dummy + $head_half + 1.0}]
-paint_box metal2 $left_outer [expr {$top_dummy + $head_half + 0.3}] $right_outer [expr {$top_dummy + $head_half + 1.0}]
+set bottom_bar [expr {$bottom_dummy + $pitch / 2.0}]
+set top_bar [expr {$top_dummy - $pitch / 2.0}]
+paint_box metal2 $left_outer [expr {$bottom_dummy - $head_half}] $left_inner [expr {[stripe_y 1] + $head_half}]
+paint_box metal2 $right_inner [expr {$bottom_dummy - $head_half}] $right_outer [expr {$bottom_bar + 0.35}]
+paint_box metal2 $left_outer [expr {$bottom_bar - 0.35}] $right_outer [expr {$bottom_bar + 0.35}]
+paint_box metal2 $right_inner [expr {[stripe_y [expr {$taps + 1}]] - $head_half}] $right_outer [expr {$top_dummy + $head_half}]
+paint_box metal2 $left_outer [expr {$top_bar - 0.35}] $left_inner [expr {$top_dummy + $head_half}]
+paint_box metal2 $left_outer [expr {$top_bar - 0.35}] $right_outer [expr {$top_bar + 0.35}]
 
 # RAILS
 set array_bottom -4.5
@@ -218,8 +222,8 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
 set port_index 0
 port_label vdd metal1 {*}[lindex $vdd_rail 0] 0 [lindex $vdd_rail 1] 1
 port_label vss metal1 [lindex $vss_rail 0] 0 [lindex $vss_rail 1] 1
-port_label top metal2 $left_outer [expr {$top_dummy + $head_half + 0.3}] $right_outer [expr {$top_dummy + $head_half + 1.0}]
-port_label bot metal2 $left_outer [expr {$bottom_dummy - $head_half - 1.0}] $right_outer [expr {$bottom_dummy - $head_half - 0.3}]
+port_label top metal2 $left_outer [expr {$top_bar - 0.35}] $right_outer [expr {$top_bar + 0.35}]
+port_label bot metal2 $left_outer [expr {$bottom_bar - 0.35}] $right_outer [expr {$bottom_bar + 0.35}]
 port_label t8 metal2 [lindex $vdd_rail 0] {*}[lindex $tap_label(8) 0] [lindex $vdd_rail 1] [lindex $tap_label(8) 1]
 for {set index 1} {$index <= $taps} {incr index} {
     port_label rp$index metal3 $nmos_p_x [lindex $drain_label($index) 0] [expr {$nmos_p_x + 1}] [lindex $drain_label($index) 1]
