@@ -29,8 +29,7 @@ proc half_width {nf l} {
 set nmos_half [half_width $nmos_nf $nmos_l]
 set pmos_half [half_width $pmos_nf $pmos_l]
 
-set vdd_rail {0.0 0.6}
-set nmos_p_x [expr {0.85 + $nmos_half}]
+set nmos_p_x $nmos_half
 set nmos_n_x [expr {$nmos_p_x + $nmos_nf * ($nmos_l + $contact_pitch_extra)}]
 set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.25}] [expr {$nmos_n_x + $nmos_half + 1.25}]]
 set well_left [expr {[lindex $vss_rail 1] + 0.25}]
@@ -40,15 +39,19 @@ set ntap_left [expr {$pmos_p_x + $pmos_half + 0.35}]
 set ntap_right [expr {$ntap_left + 0.8}]
 set well_right [expr {$ntap_right + 0.3}]
 
-set ladder_x -7.2
 set head_outer [expr {$segment_l / 2.0 + 0.345}]   ;# outer edge of the head's Metal2
 set head_inner [expr {$head_outer - 1.0}]
+set ladder_x [expr {-0.5 - $segment_l / 2.0 - 0.35}]
+
+# The vdd rail runs over the ladder, inside the right heads, since only the
+# gate bars of the NMOS draw on it.
+set vdd_rail [list [expr {$ladder_x + $segment_l / 2.0 - 1.1}] [expr {$ladder_x + $segment_l / 2.0 - 0.5}]]
 set head_half [expr {$segment_w / 2.0 - 0.07}]
 
 # MIM columns
 # Odd taps put their MIM over the ladder and even taps over the gates, each
 # centred on its own tap strap, where the top plate's via stack lands.
-set stack_reach [expr {$mim_side / 2.0 + 0.6 + 0.5 + 0.6}]
+set stack_reach [expr {$mim_side / 2.0 + 0.6 + 0.25 + 0.6}]
 set mim_left [expr {$ladder_x - $head_outer + $mim_side / 2.0 + 0.6}]
 set mim_right [expr {$mim_left + 2 * $stack_reach}]
 
@@ -203,7 +206,7 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
     set mim_x [expr {$tap % 2 ? $mim_left : $mim_right}]
     set stack_x [expr {$mim_x + $stack_reach}]
     getcell $mim child 0 0 parent $mim_x $joint
-    box [expr {$stack_x - 1.0}] [expr {$joint - 1.0}] [expr {$stack_x + 1.0}] [expr {$joint + 1.0}]
+    box [expr {$stack_x - 0.85}] [expr {$joint - 0.85}] [expr {$stack_x + 0.85}] [expr {$joint + 0.85}]
     erase metal5
     foreach via {via2 via3 via4} {
         paint_box $via [expr {$stack_x - 0.4}] $tap_y0 [expr {$stack_x + 0.4}] $tap_y1
