@@ -31,7 +31,7 @@ set pmos_half [half_width $pmos_nf $pmos_l]
 
 set nmos_p_x $nmos_half
 set nmos_n_x [expr {$nmos_p_x + $nmos_nf * ($nmos_l + $contact_pitch_extra)}]
-set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.25}] [expr {$nmos_n_x + $nmos_half + 1.25}]]
+set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.25}] [expr {$nmos_n_x + $nmos_half + 1.05}]]
 set well_left [expr {[lindex $vss_rail 1] + 0.25}]
 set pmos_n_x [expr {$well_left + 0.35 + $pmos_half}]
 set pmos_p_x [expr {$pmos_n_x + $pmos_nf * ($pmos_l + $contact_pitch_extra)}]
@@ -123,10 +123,8 @@ set array_bottom -4.5
 set array_top [expr {$taps * $pitch + 4.5}]
 paint_box metal1 {*}[lindex $vdd_rail 0] $array_bottom [lindex $vdd_rail 1] $array_top
 paint_box metal1 [lindex $vss_rail 0] $array_bottom [lindex $vss_rail 1] $array_top
-paint_box psd [expr {[lindex $vss_rail 0] + 0.1}] [expr {$array_bottom + 0.2}] \
-    [expr {[lindex $vss_rail 1] - 0.1}] [expr {$array_top - 0.2}]
-paint_box psc [expr {[lindex $vss_rail 0] + 0.1}] [expr {$array_bottom + 0.2}] \
-    [expr {[lindex $vss_rail 1] - 0.1}] [expr {$array_top - 0.2}]
+paint_box psd [lindex $vss_rail 0] [expr {$array_bottom + 0.2}] [lindex $vss_rail 1] [expr {$array_top - 0.2}]
+paint_box psc [lindex $vss_rail 0] [expr {$array_bottom + 0.2}] [lindex $vss_rail 1] [expr {$array_top - 0.2}]
 
 # MIM bottom plates, one vss sheet over ladder and gates, fed at both ends
 paint_box metal5 $left_outer $array_bottom $well_right $array_top
