@@ -243,34 +243,52 @@ Layout
 
 The layout is drawn by ``layout/refnet.tcl`` in Magic with the kit's device generators, and
 ``make layout`` writes ``build/layout/refnet.mag`` with its generated cells and a GDS copy. Every
-tap owns one row of the gate array at a pitch of 12 um, and the ladder stripes share that pitch,
+tap owns one row of the gate array at a pitch of 7.7 um, and the ladder stripes share that pitch,
 so each tap, its gates, its well and its MIM are translated copies of one another.
 
 .. image:: refnet_layout.png
 
 The picture is drawn by ``doc/refnet_layout.py`` (``klayout -zz -r doc/refnet_layout.py`` after
-``make layout``) and shows the cell turned a quarter left, with the ladder at the bottom.
+``make layout``). It shows the cell turned a quarter left, with the ladder at the bottom, and
+leaves out the Metal5 sheet so that the gates show under the MIM plates.
 
 - The ladder is one column of 18 rsil stripes of W 4 um and L 13.03 um, turned so that the heads
   sit left and right. Each joint runs in Metal2 from the right head of one segment along the gap
-  to the left head of the next, and continues into its row as the tap strap. The end dummies
-  have both heads on ``bot`` and ``top``.
-- A row holds, from the left, the ``vdd`` rail, the two NMOS, the ``vss`` rail over its substrate
-  tie, and the tap's n-well with the two PMOS and the well tie. The NMOS has 2 fingers and the
-  PMOS 4, all 5.1 um wide, so both devices share one finger height.
+  to the left head of the next, and continues into its row as the tap strap. The 1 um joint
+  wires lie over the stripe heads, so the column is no wider than the stripes.
+- The end dummies have both heads on ``bot`` and ``top``. Each end net crosses the ladder in the
+  gap between its dummy and the last segment, where no joint runs.
+- A row holds, from the left, the two NMOS, the ``vss`` rail over its substrate tie, and the
+  tap's n-well with the two PMOS and the well tie. The ``vdd`` rail runs over the ladder, just
+  inside the right heads, and only the NMOS gate bars draw on it.
+- The two NMOS of a tap share one diffusion, with their common source column on the tap, and so
+  do the two PMOS. The NMOS has 2 fingers and the PMOS 4, all 5.1 um wide, so both devices share
+  one finger height.
 - Sources face the tap strap below the devices and drains face the comparator straps above. The
-  refp gates sit outside the refn gates, so the two comparator straps nest without crossing.
-- The 9.9 um MIM of each tap sits over its row. Its Metal5 bottom plate is one ``vss`` sheet over
-  the whole array, fed from the ``vss`` rail at both ends. Its top plate reaches the tap through a
-  TopMetal1 tab and a via stack on the well tie.
+  refp gates sit outside the refn gates. The refn strap is in Metal2 and the refp strap runs in
+  Metal3 directly over it.
+- The MIM bottom plates are one ``vss`` sheet in Metal5 over the whole cell, fed from the ``vss``
+  rail at both ends. The plates of odd taps sit over the ladder and those of even taps over the
+  gates, each centred on its own tap strap. The top plate reaches the strap through a TopMetal1
+  tab and a via stack (Via2 to TopVia1) in a hole in the sheet.
 - Every port is labelled on metal in the top cell. The comparator-side ports are labelled on
-  their straps inside the row, and the routes to the comparators are left to the top level.
+  their straps inside the row (``rp`` on Metal3, ``rn`` on Metal2), and the routes to the
+  comparators are left to the top level.
 
-The cell measures 34.0 um by 209.9 um (7141.5 um2 as signoff reports it), against the 3000 um2
-target. The ladder column (about 15 um by 210 um) carries no MIM, and the rows are wider than the
-MIM plates, so about half of the area is not under a capacitor. The widths, lengths and finger
-counts are set at the top of the script and the row adapts to them. A finger height above about
-5.5 um no longer fits the 12 um pitch.
+The cell measures 26.7 um by 135.3 um (3607.4 um2 as signoff reports it), against the 3000 um2
+target. Two things hold it there.
+
+- The pitch. A PMOS finger is 5.1 um, its well encloses it by at least 0.31 um, and the wells of
+  neighbouring taps must be 1.8 um apart (NW.b1, wells on different nets), which sets 7.52 um.
+  The tap strap below the devices and the comparator straps above them need 7.66 um. At 7.7 um
+  every well gap is 1.9 um and every Metal2 gap between rows is 0.25 um.
+- The ladder. At the tap pitch the 18 stripes span 17 pitches and one stripe width (135 um),
+  while the 15 rows need 116 um. The ladder column (13.7 um) and the row (12.3 um) sit side by
+  side, so about 250 um2 beside the ladder ends holds nothing.
+
+The two MIM columns need 25.7 um of width with their tabs, so the plates are not what limits the
+cell. The widths, lengths and finger counts are set at the top of the script and the row adapts to
+them. A finger taller than 5.1 um no longer fits the 7.7 um pitch.
 
 Sign-off
 ~~~~~~~~
@@ -286,7 +304,7 @@ DRC (KLayout deck)           no violation           zero
 LVS (netgen)                 match                  match
 R2/R1, tap 8, tt             3.16                   at least 3
 R2/R1, tap 8, every corner   2.10 (ff_hot)          at least 2
-Area                         7141.5 um2             3000 um2 target
+Area                         3607.4 um2             3000 um2 target
 ============================ ====================== ==================
 
 On the extracted netlist, R1 and R2 of tap 8 come out as follows.
@@ -305,28 +323,36 @@ TopVia1 of tap 5, which leaves its MIM top plate floating, and LVS reports it.
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-The extraction is capacitance only, and every tap extracts alike (within 0.3 fF at the two end
-taps). The schematic's estimates left the schematic with the layout key.
+The extraction is capacitance only. Taps 2 to 14 extract alike within 0.05 fF, and the rows at
+the two ends differ as given below. The schematic's estimates left the schematic with the layout
+key.
 
 ================== ============ ============================================================
 Net                Extracted    Schematic estimate and remarks
 ================== ============ ============================================================
-tap (t1 to t15)    26.6 fF      5 fF of tap wire and 15 fF of well. Of the extracted value,
-                                11.1 fF is to ``vss``, 11.4 fF to the two comparator-side nets
-                                of the tap and 2.0 fF to ``vdd``.
-rp1 to rp15        8.7 fF       The 20 fF route estimate is wire outside refnet. Of the
-                                extracted value, 5.7 fF is to the tap.
-rn1 to rn15        8.1 fF       As rp, with 5.7 fF to the tap.
+tap (t2 to t14)    29.4 fF      5 fF of tap wire and 15 fF of well. Of the extracted value at
+                                tap 8, 11.5 fF is to ``vss``, 11.4 fF to the two
+                                comparator-side nets of the tap, 1.8 fF to ``vdd`` and 3.6 fF
+                                to the neighbouring taps and their comparator-side nets.
+t1                 27.6 fF      As the other taps, with no row below it.
+t15                29.3 fF      As the other taps, with no row above it.
+rp1 to rp15        8.8 fF       The 20 fF route estimate is wire outside refnet. Of the
+                                extracted value, 5.7 fF is to the tap and 0.5 fF to the tap
+                                above. rp15 (top row) has 8.4 fF.
+rn1 to rn15        8.5 fF       As rp, with 5.7 fF to the tap and 0.9 fF to the tap above.
+                                rn1 (top row) has 7.8 fF.
 ================== ============ ============================================================
 
 Note that Magic's extraction rules for the kit hold no n-well junction capacitance, and the
-device models do not hold it either. The well of each tap (8.4 um by 6.0 um) therefore adds
+device models do not hold it either. The well of each tap (7.1 um by 5.8 um) therefore adds
 nothing to C1 in the extracted netlist, where the schematic had 15 fF.
 
 The 5.7 fF between each comparator-side net and its tap bridges the gate, as the channel does.
-Each rsil body also extracts as a net of its own, coupled to its two heads by about 0.4 fF and to
-``vss`` by about 6 fF, so the body's capacitance is lost from the ladder nodes. The ladder is
-driven from low impedance, so neither term was changed in this cut.
+The comparator straps of one row lie 0.25 um from the tap strap of the row above, which gives the
+0.5 fF and 0.9 fF to the next tap. Each rsil body also extracts as a net of its own, coupled to its
+two heads by 0.4 to 0.5 fF, to ``vdd`` by 0.5 fF and to ``vss`` by about 6 fF, so the body's
+capacitance is lost from the ladder nodes. The ladder is driven from low impedance, so none of
+these terms was changed in this cut.
 
 Filter on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -340,11 +366,11 @@ roots are low by the time constant of those loads.
 Corner  Worst root, clock low (ps)    Worst root, clock high (ps)    Least R2/R1
 ======= ============================= ============================== ===================
 tt      89.0 (tap 8)                  101.4 (tap 8)                  3.16 (tap 8)
-ss_cold 130.4 (tap 4)                 150.6 (tap 4)                  5.20 (tap 8)
-ff_hot  78.6 (tap 8)                  88.5 (tap 8)                   2.10 (tap 8)
+ss_cold 130.5 (tap 4)                 150.6 (tap 4)                  5.20 (tap 8)
+ff_hot  78.6 (tap 8)                  88.4 (tap 8)                   2.10 (tap 8)
 ======= ============================= ============================== ===================
 
-At tap 8 and tt the extracted C1 is 286 fF and C2 187 fF with the clock low. The buffer's
+At tap 8 and tt the extracted C1 is 285.6 fF and C2 187.2 fF with the clock low. The buffer's
 stability bench at tt gives the same phase margins on the extracted netlist as on the schematic
 (72.8 degrees differential, 57.4 degrees common mode).
 

@@ -10,10 +10,15 @@ view = pya.LayoutView()
 index = view.load_layout(gds, True)
 view.load_layer_props(layers)
 
-# The cell is six times taller than wide, so it is drawn turned a quarter left.
+# The cell is five times taller than wide, so it is drawn turned a quarter left.
 layout = view.cellview(index).layout()
 top = layout.top_cell()
 top.transform(pya.DCplxTrans(1, 90, False, 0, 0))
+
+# The Metal5 sheet under the MIM plates hides the gates, so it is left out.
+for layer in view.each_layer():
+    if layer.source_layer == 67 and layer.source_datatype == 0:
+        layer.visible = False
 
 view.max_hier()
 view.set_config("background-color", "#ffffff")

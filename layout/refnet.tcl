@@ -29,6 +29,8 @@ proc half_width {nf l} {
 set nmos_half [half_width $nmos_nf $nmos_l]
 set pmos_half [half_width $pmos_nf $pmos_l]
 
+# The two cells of a gate pair overlap on their common source column, which is
+# on the tap, so each pair is one diffusion.
 set nmos_p_x $nmos_half
 set nmos_n_x [expr {$nmos_p_x + $nmos_nf * ($nmos_l + $contact_pitch_extra)}]
 set vss_rail [list [expr {$nmos_n_x + $nmos_half + 0.25}] [expr {$nmos_n_x + $nmos_half + 1.05}]]
@@ -41,12 +43,12 @@ set well_right [expr {$ntap_right + 0.3}]
 
 set head_outer [expr {$segment_l / 2.0 + 0.345}]   ;# outer edge of the head's Metal2
 set head_inner [expr {$head_outer - 1.0}]
+set head_half [expr {$segment_w / 2.0 - 0.07}]
 set ladder_x [expr {-0.5 - $segment_l / 2.0 - 0.35}]
 
-# The vdd rail runs over the ladder, inside the right heads, since only the
-# gate bars of the NMOS draw on it.
+# Only the NMOS gate bars draw on vdd, so its rail runs over the ladder just
+# inside the right heads.
 set vdd_rail [list [expr {$ladder_x + $segment_l / 2.0 - 1.1}] [expr {$ladder_x + $segment_l / 2.0 - 0.5}]]
-set head_half [expr {$segment_w / 2.0 - 0.07}]
 
 # MIM columns
 # Odd taps put their MIM over the ladder and even taps over the gates, each
