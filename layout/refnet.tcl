@@ -13,13 +13,13 @@ set mim_side 9.9
 # Each tap owns one row of the gate array. The ladder stripes share the row
 # pitch, so every tap wire is the same straight run from its joint. The pitch
 # is held by the 1.8 um between the n-wells of neighbouring taps.
-set pitch 7.7
+set pitch 7.6
 set taps 15
 set contact_pitch_extra 0.38   ;# gate length to source/drain contact pitch in the generator
 set half [expr {max($nmos_w / $nmos_nf, $pmos_w / $pmos_nf) / 2.0}]
 
-set tap_strap [list [expr {-$half - 1.25}] [expr {-$half - 0.75}]]
-set drain_strap [list [expr {$half + 0.6}] [expr {$half + 1.1}]]   ;# rn in Metal2, rp in Metal3
+set tap_strap [list [expr {-$half - 1.2}] [expr {-$half - 0.75}]]
+set drain_strap [list [expr {$half + 0.6}] [expr {$half + 1.05}]]   ;# rn in Metal2, rp in Metal3
 set joint_offset [expr {([lindex $tap_strap 0] + [lindex $tap_strap 1]) / 2.0}]
 
 proc half_width {nf l} {
@@ -126,7 +126,9 @@ set array_top [expr {$taps * $pitch + 4.5}]
 paint_box metal1 {*}[lindex $vdd_rail 0] $array_bottom [lindex $vdd_rail 1] $array_top
 paint_box metal1 [lindex $vss_rail 0] $array_bottom [lindex $vss_rail 1] $array_top
 paint_box psd [lindex $vss_rail 0] [expr {$array_bottom + 0.2}] [lindex $vss_rail 1] [expr {$array_top - 0.2}]
-paint_box psc [lindex $vss_rail 0] [expr {$array_bottom + 0.2}] [lindex $vss_rail 1] [expr {$array_top - 0.2}]
+# The tie's contacts stop short of its ends, because Magic puts the cuts on a
+# fixed grid and can leave less Activ than Cnt.c asks for at an end.
+paint_box psc [lindex $vss_rail 0] [expr {$array_bottom + 0.35}] [lindex $vss_rail 1] [expr {$array_top - 0.35}]
 
 # MIM bottom plates, one vss sheet over ladder and gates, fed at both ends
 paint_box metal5 $left_outer $array_bottom $well_right $array_top
@@ -186,7 +188,7 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
     gate_bars [lindex $vss_rail 0] [expr {$pmos_p_x + $pmos_pad}] $yc
 
     # tap well
-    paint_box nwell $well_left [expr {$yc - $half - 0.35}] $well_right [expr {$yc + $half + 0.35}]
+    paint_box nwell $well_left [expr {$yc - $half - 0.32}] $well_right [expr {$yc + $half + 0.32}]
     paint_box nsd $ntap_left [expr {$yc - $half}] $ntap_right [expr {$yc + $half}]
     paint_box nsc $ntap_left [expr {$yc - $half}] $ntap_right [expr {$yc + $half}]
 
