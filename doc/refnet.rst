@@ -243,7 +243,7 @@ Layout
 
 The layout is drawn by ``layout/refnet.tcl`` in Magic with the kit's device generators, and
 ``make layout`` writes ``build/layout/refnet.mag`` with its generated cells and a GDS copy. Every
-tap owns one row of the gate array at a pitch of 7.7 um, and the ladder stripes share that pitch,
+tap owns one row of the gate array at a pitch of 7.6 um, and the ladder stripes share that pitch,
 so each tap, its gates, its well and its MIM are translated copies of one another.
 
 .. image:: refnet_layout.png
@@ -275,20 +275,20 @@ leaves out the Metal5 sheet so that the gates show under the MIM plates.
   their straps inside the row (``rp`` on Metal3, ``rn`` on Metal2), and the routes to the
   comparators are left to the top level.
 
-The cell measures 26.7 um by 135.3 um (3607.4 um2 as signoff reports it), against the 3000 um2
+The cell measures 26.7 um by 133.6 um (3562.0 um2 as signoff reports it), against the 3000 um2
 target. Two things hold it there.
 
 - The pitch. A PMOS finger is 5.1 um, its well encloses it by at least 0.31 um, and the wells of
   neighbouring taps must be 1.8 um apart (NW.b1, wells on different nets), which sets 7.52 um.
-  The tap strap below the devices and the comparator straps above them need 7.66 um. At 7.7 um
-  every well gap is 1.9 um and every Metal2 gap between rows is 0.25 um.
-- The ladder. At the tap pitch the 18 stripes span 17 pitches and one stripe width (135 um),
-  while the 15 rows need 116 um. The ladder column (13.7 um) and the row (12.3 um) sit side by
+  The tap strap below the devices and the comparator straps above them need 7.56 um. At 7.6 um
+  every well gap is 1.86 um and every Metal2 gap between rows is 0.25 um.
+- The ladder. At the tap pitch the 18 stripes span 17 pitches and one stripe width (133 um),
+  while the 15 rows need 114 um. The ladder column (13.7 um) and the row (12.3 um) sit side by
   side, so about 250 um2 beside the ladder ends holds nothing.
 
 The two MIM columns need 25.7 um of width with their tabs, so the plates are not what limits the
 cell. The widths, lengths and finger counts are set at the top of the script and the row adapts to
-them. A finger taller than 5.1 um no longer fits the 7.7 um pitch.
+them. A finger more than about 0.05 um taller no longer fits the 7.6 um pitch.
 
 Sign-off
 ~~~~~~~~
@@ -304,7 +304,7 @@ DRC (KLayout deck)           no violation           zero
 LVS (netgen)                 match                  match
 R2/R1, tap 8, tt             3.16                   at least 3
 R2/R1, tap 8, every corner   2.10 (ff_hot)          at least 2
-Area                         3607.4 um2             3000 um2 target
+Area                         3562.0 um2             3000 um2 target
 ============================ ====================== ==================
 
 On the extracted netlist, R1 and R2 of tap 8 come out as follows.
@@ -330,21 +330,22 @@ key.
 ================== ============ ============================================================
 Net                Extracted    Schematic estimate and remarks
 ================== ============ ============================================================
-tap (t2 to t14)    29.4 fF      5 fF of tap wire and 15 fF of well. Of the extracted value at
-                                tap 8, 11.5 fF is to ``vss``, 11.4 fF to the two
-                                comparator-side nets of the tap, 1.8 fF to ``vdd`` and 3.6 fF
-                                to the neighbouring taps and their comparator-side nets.
-t1                 27.6 fF      As the other taps, with no row below it.
-t15                29.3 fF      As the other taps, with no row above it.
+tap (t2 to t14)    29.3 fF      5 fF of tap wire and 15 fF of well. Of the extracted value at
+                                tap 8, 11.4 fF is to ``vss``, 11.4 fF to the two
+                                comparator-side nets of the tap, 1.8 fF to ``vdd``, 3.9 fF to
+                                the neighbouring taps and their comparator-side nets, and
+                                0.9 fF to the rsil bodies.
+t1                 27.5 fF      As the other taps, with no row below it.
+t15                29.2 fF      As the other taps, with no row above it.
 rp1 to rp15        8.8 fF       The 20 fF route estimate is wire outside refnet. Of the
                                 extracted value, 5.7 fF is to the tap and 0.5 fF to the tap
                                 above. rp15 (top row) has 8.4 fF.
 rn1 to rn15        8.5 fF       As rp, with 5.7 fF to the tap and 0.9 fF to the tap above.
-                                rn1 (top row) has 7.8 fF.
+                                rn1 (top row) has 7.7 fF.
 ================== ============ ============================================================
 
 Note that Magic's extraction rules for the kit hold no n-well junction capacitance, and the
-device models do not hold it either. The well of each tap (7.1 um by 5.8 um) therefore adds
+device models do not hold it either. The well of each tap (7.1 um by 5.7 um) therefore adds
 nothing to C1 in the extracted netlist, where the schematic had 15 fF.
 
 The 5.7 fF between each comparator-side net and its tap bridges the gate, as the channel does.
@@ -365,12 +366,12 @@ roots are low by the time constant of those loads.
 ======= ============================= ============================== ===================
 Corner  Worst root, clock low (ps)    Worst root, clock high (ps)    Least R2/R1
 ======= ============================= ============================== ===================
-tt      89.0 (tap 8)                  101.4 (tap 8)                  3.16 (tap 8)
-ss_cold 130.5 (tap 4)                 150.6 (tap 4)                  5.20 (tap 8)
-ff_hot  78.6 (tap 8)                  88.4 (tap 8)                   2.10 (tap 8)
+tt      88.9 (tap 8)                  101.4 (tap 8)                  3.16 (tap 8)
+ss_cold 130.4 (tap 4)                 150.6 (tap 4)                  5.20 (tap 8)
+ff_hot  78.5 (tap 8)                  88.4 (tap 8)                   2.10 (tap 8)
 ======= ============================= ============================== ===================
 
-At tap 8 and tt the extracted C1 is 285.6 fF and C2 187.2 fF with the clock low. The buffer's
+At tap 8 and tt the extracted C1 is 285.5 fF and C2 187.2 fF with the clock low. The buffer's
 stability bench at tt gives the same phase margins on the extracted netlist as on the schematic
 (72.8 degrees differential, 57.4 degrees common mode).
 
