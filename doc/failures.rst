@@ -88,6 +88,36 @@ Slow root over 150 ps at ss_cold (open)
    A gate 1.7 times wider meets 150 ps at ss_cold but leaves R2/R1 at 3.2 at tt and 2.1 at
    ff_hot. The plan's remedy is the gateboost rail, which is not built.
 
+Reference network layout
+------------------------
+
+Finger width of the MOS generator
+   The kit's MOS generator in Magic takes w per finger, not in total, so the first gates would
+   have been drawn at four times their width. The script divides the total width by the finger
+   count.
+
+Unnamed cell written with the layout
+   ``writeall`` also tried to save Magic's start-up cell and stopped with an error. The script
+   deletes that cell before writing.
+
+Contacts on a narrow substrate tie
+   A 0.6 um tie inside the 0.8 um vss rail gave 756 Cnt.c and Cnt.g2 violations, because Magic
+   places contact cuts on a fixed grid and left too little enclosure. A 0.6 um n-well tie failed
+   the same way. Both ties are now 0.8 um wide, and their contacts stop 0.15 um short of each end
+   of the strip, where the same rules failed at the 7.6 um pitch.
+
+Metal1 beside a wide rail
+   The vss rail sat 0.20 um from the NMOS outer source column, against 0.22 um for wide lines
+   that run alongside each other for more than 1 um (M1.e). It moved to 0.25 um.
+
+Metal5 sliver at the via-stack hole
+   Narrowing the cell left 0.09 um of Metal5 between a via-stack hole and the edge of the vss
+   sheet (M5.a). The stack's reach was shortened.
+
+Fault patch against an older script
+   After the layout was compacted the missing-via patch no longer applied, and the faults check
+   reported an error instead of a catch. The patch is now made against the current script.
+
 Comparator and clock buffer
 ---------------------------
 
