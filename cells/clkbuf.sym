@@ -23,5 +23,8 @@ T {clk} -75 44 0 0 0.15 0.15 {}
 B 5 97.5 7.5 102.5 12.5 {name=clkd dir=out}
 L 7 80 10 100 10 {}
 T {clkd} 75 4 0 1 0.15 0.15 {}
+B 5 97.5 27.5 102.5 32.5 {name=clkc dir=out}
+L 7 80 30 100 30 {}
+T {clkc} 75 24 0 1 0.15 0.15 {}
 T {@symname} -70 75 0 0 0.2 0.2 {}
 T {@name} -80 -30 0 0 0.2 0.2 {}

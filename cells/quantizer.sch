@@ -77,145 +77,161 @@ C {lab_pin.sym} -100 550 0 0 {name=l67 lab=rn13}
 C {lab_pin.sym} -100 570 0 0 {name=l68 lab=rn14}
 C {lab_pin.sym} -100 590 0 0 {name=l69 lab=rn15}
 C {clkbuf.sym} -200 900 0 0 {name=xclk}
+C {lab_pin.sym} -100 930 0 0 {name=lc0 lab=clkc}
 C {lab_pin.sym} -300 910 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} -300 930 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} -300 950 0 0 {name=l72 lab=clk}
 C {lab_pin.sym} -100 910 0 0 {name=l73 lab=clkd}
 C {comparator.sym} 400 0 0 0 {name=xcmp1}
-C {lab_pin.sym} 300 10 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 300 30 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 300 50 0 0 {name=l76 lab=clkd}
-C {lab_pin.sym} 300 70 0 0 {name=l77 lab=vinp}
-C {lab_pin.sym} 300 90 0 0 {name=l78 lab=vinn}
-C {lab_pin.sym} 300 110 0 0 {name=l79 lab=rp1}
-C {lab_pin.sym} 300 130 0 0 {name=l80 lab=rn1}
-C {lab_pin.sym} 500 10 0 0 {name=l81 lab=q1}
+C {lab_pin.sym} 300 10 0 0 {name=lc1_0 lab=vdd}
+C {lab_pin.sym} 300 30 0 0 {name=lc1_1 lab=vss}
+C {lab_pin.sym} 300 50 0 0 {name=lc1_2 lab=clkd}
+C {lab_pin.sym} 300 70 0 0 {name=lc1_3 lab=clkc}
+C {lab_pin.sym} 300 90 0 0 {name=lc1_4 lab=vinp}
+C {lab_pin.sym} 300 110 0 0 {name=lc1_5 lab=vinn}
+C {lab_pin.sym} 300 130 0 0 {name=lc1_6 lab=rp1}
+C {lab_pin.sym} 300 150 0 0 {name=lc1_7 lab=rn1}
+C {lab_pin.sym} 500 10 0 0 {name=lc1_q lab=q1}
 C {comparator.sym} 400 200 0 0 {name=xcmp2}
-C {lab_pin.sym} 300 210 0 0 {name=l82 lab=vdd}
-C {lab_pin.sym} 300 230 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 300 250 0 0 {name=l84 lab=clkd}
-C {lab_pin.sym} 300 270 0 0 {name=l85 lab=vinp}
-C {lab_pin.sym} 300 290 0 0 {name=l86 lab=vinn}
-C {lab_pin.sym} 300 310 0 0 {name=l87 lab=rp2}
-C {lab_pin.sym} 300 330 0 0 {name=l88 lab=rn2}
-C {lab_pin.sym} 500 210 0 0 {name=l89 lab=q2}
+C {lab_pin.sym} 300 210 0 0 {name=lc2_0 lab=vdd}
+C {lab_pin.sym} 300 230 0 0 {name=lc2_1 lab=vss}
+C {lab_pin.sym} 300 250 0 0 {name=lc2_2 lab=clkd}
+C {lab_pin.sym} 300 270 0 0 {name=lc2_3 lab=clkc}
+C {lab_pin.sym} 300 290 0 0 {name=lc2_4 lab=vinp}
+C {lab_pin.sym} 300 310 0 0 {name=lc2_5 lab=vinn}
+C {lab_pin.sym} 300 330 0 0 {name=lc2_6 lab=rp2}
+C {lab_pin.sym} 300 350 0 0 {name=lc2_7 lab=rn2}
+C {lab_pin.sym} 500 210 0 0 {name=lc2_q lab=q2}
 C {comparator.sym} 400 400 0 0 {name=xcmp3}
-C {lab_pin.sym} 300 410 0 0 {name=l90 lab=vdd}
-C {lab_pin.sym} 300 430 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 300 450 0 0 {name=l92 lab=clkd}
-C {lab_pin.sym} 300 470 0 0 {name=l93 lab=vinp}
-C {lab_pin.sym} 300 490 0 0 {name=l94 lab=vinn}
-C {lab_pin.sym} 300 510 0 0 {name=l95 lab=rp3}
-C {lab_pin.sym} 300 530 0 0 {name=l96 lab=rn3}
-C {lab_pin.sym} 500 410 0 0 {name=l97 lab=q3}
+C {lab_pin.sym} 300 410 0 0 {name=lc3_0 lab=vdd}
+C {lab_pin.sym} 300 430 0 0 {name=lc3_1 lab=vss}
+C {lab_pin.sym} 300 450 0 0 {name=lc3_2 lab=clkd}
+C {lab_pin.sym} 300 470 0 0 {name=lc3_3 lab=clkc}
+C {lab_pin.sym} 300 490 0 0 {name=lc3_4 lab=vinp}
+C {lab_pin.sym} 300 510 0 0 {name=lc3_5 lab=vinn}
+C {lab_pin.sym} 300 530 0 0 {name=lc3_6 lab=rp3}
+C {lab_pin.sym} 300 550 0 0 {name=lc3_7 lab=rn3}
+C {lab_pin.sym} 500 410 0 0 {name=lc3_q lab=q3}
 C {comparator.sym} 400 600 0 0 {name=xcmp4}
-C {lab_pin.sym} 300 610 0 0 {name=l98 lab=vdd}
-C {lab_pin.sym} 300 630 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 300 650 0 0 {name=l100 lab=clkd}
-C {lab_pin.sym} 300 670 0 0 {name=l101 lab=vinp}
-C {lab_pin.sym} 300 690 0 0 {name=l102 lab=vinn}
-C {lab_pin.sym} 300 710 0 0 {name=l103 lab=rp4}
-C {lab_pin.sym} 300 730 0 0 {name=l104 lab=rn4}
-C {lab_pin.sym} 500 610 0 0 {name=l105 lab=q4}
+C {lab_pin.sym} 300 610 0 0 {name=lc4_0 lab=vdd}
+C {lab_pin.sym} 300 630 0 0 {name=lc4_1 lab=vss}
+C {lab_pin.sym} 300 650 0 0 {name=lc4_2 lab=clkd}
+C {lab_pin.sym} 300 670 0 0 {name=lc4_3 lab=clkc}
+C {lab_pin.sym} 300 690 0 0 {name=lc4_4 lab=vinp}
+C {lab_pin.sym} 300 710 0 0 {name=lc4_5 lab=vinn}
+C {lab_pin.sym} 300 730 0 0 {name=lc4_6 lab=rp4}
+C {lab_pin.sym} 300 750 0 0 {name=lc4_7 lab=rn4}
+C {lab_pin.sym} 500 610 0 0 {name=lc4_q lab=q4}
 C {comparator.sym} 400 800 0 0 {name=xcmp5}
-C {lab_pin.sym} 300 810 0 0 {name=l106 lab=vdd}
-C {lab_pin.sym} 300 830 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 300 850 0 0 {name=l108 lab=clkd}
-C {lab_pin.sym} 300 870 0 0 {name=l109 lab=vinp}
-C {lab_pin.sym} 300 890 0 0 {name=l110 lab=vinn}
-C {lab_pin.sym} 300 910 0 0 {name=l111 lab=rp5}
-C {lab_pin.sym} 300 930 0 0 {name=l112 lab=rn5}
-C {lab_pin.sym} 500 810 0 0 {name=l113 lab=q5}
+C {lab_pin.sym} 300 810 0 0 {name=lc5_0 lab=vdd}
+C {lab_pin.sym} 300 830 0 0 {name=lc5_1 lab=vss}
+C {lab_pin.sym} 300 850 0 0 {name=lc5_2 lab=clkd}
+C {lab_pin.sym} 300 870 0 0 {name=lc5_3 lab=clkc}
+C {lab_pin.sym} 300 890 0 0 {name=lc5_4 lab=vinp}
+C {lab_pin.sym} 300 910 0 0 {name=lc5_5 lab=vinn}
+C {lab_pin.sym} 300 930 0 0 {name=lc5_6 lab=rp5}
+C {lab_pin.sym} 300 950 0 0 {name=lc5_7 lab=rn5}
+C {lab_pin.sym} 500 810 0 0 {name=lc5_q lab=q5}
 C {comparator.sym} 400 1000 0 0 {name=xcmp6}
-C {lab_pin.sym} 300 1010 0 0 {name=l114 lab=vdd}
-C {lab_pin.sym} 300 1030 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 300 1050 0 0 {name=l116 lab=clkd}
-C {lab_pin.sym} 300 1070 0 0 {name=l117 lab=vinp}
-C {lab_pin.sym} 300 1090 0 0 {name=l118 lab=vinn}
-C {lab_pin.sym} 300 1110 0 0 {name=l119 lab=rp6}
-C {lab_pin.sym} 300 1130 0 0 {name=l120 lab=rn6}
-C {lab_pin.sym} 500 1010 0 0 {name=l121 lab=q6}
+C {lab_pin.sym} 300 1010 0 0 {name=lc6_0 lab=vdd}
+C {lab_pin.sym} 300 1030 0 0 {name=lc6_1 lab=vss}
+C {lab_pin.sym} 300 1050 0 0 {name=lc6_2 lab=clkd}
+C {lab_pin.sym} 300 1070 0 0 {name=lc6_3 lab=clkc}
+C {lab_pin.sym} 300 1090 0 0 {name=lc6_4 lab=vinp}
+C {lab_pin.sym} 300 1110 0 0 {name=lc6_5 lab=vinn}
+C {lab_pin.sym} 300 1130 0 0 {name=lc6_6 lab=rp6}
+C {lab_pin.sym} 300 1150 0 0 {name=lc6_7 lab=rn6}
+C {lab_pin.sym} 500 1010 0 0 {name=lc6_q lab=q6}
 C {comparator.sym} 400 1200 0 0 {name=xcmp7}
-C {lab_pin.sym} 300 1210 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} 300 1230 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 300 1250 0 0 {name=l124 lab=clkd}
-C {lab_pin.sym} 300 1270 0 0 {name=l125 lab=vinp}
-C {lab_pin.sym} 300 1290 0 0 {name=l126 lab=vinn}
-C {lab_pin.sym} 300 1310 0 0 {name=l127 lab=rp7}
-C {lab_pin.sym} 300 1330 0 0 {name=l128 lab=rn7}
-C {lab_pin.sym} 500 1210 0 0 {name=l129 lab=q7}
+C {lab_pin.sym} 300 1210 0 0 {name=lc7_0 lab=vdd}
+C {lab_pin.sym} 300 1230 0 0 {name=lc7_1 lab=vss}
+C {lab_pin.sym} 300 1250 0 0 {name=lc7_2 lab=clkd}
+C {lab_pin.sym} 300 1270 0 0 {name=lc7_3 lab=clkc}
+C {lab_pin.sym} 300 1290 0 0 {name=lc7_4 lab=vinp}
+C {lab_pin.sym} 300 1310 0 0 {name=lc7_5 lab=vinn}
+C {lab_pin.sym} 300 1330 0 0 {name=lc7_6 lab=rp7}
+C {lab_pin.sym} 300 1350 0 0 {name=lc7_7 lab=rn7}
+C {lab_pin.sym} 500 1210 0 0 {name=lc7_q lab=q7}
 C {comparator.sym} 400 1400 0 0 {name=xcmp8}
-C {lab_pin.sym} 300 1410 0 0 {name=l130 lab=vdd}
-C {lab_pin.sym} 300 1430 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 300 1450 0 0 {name=l132 lab=clkd}
-C {lab_pin.sym} 300 1470 0 0 {name=l133 lab=vinp}
-C {lab_pin.sym} 300 1490 0 0 {name=l134 lab=vinn}
-C {lab_pin.sym} 300 1510 0 0 {name=l135 lab=rp8}
-C {lab_pin.sym} 300 1530 0 0 {name=l136 lab=rn8}
-C {lab_pin.sym} 500 1410 0 0 {name=l137 lab=q8}
+C {lab_pin.sym} 300 1410 0 0 {name=lc8_0 lab=vdd}
+C {lab_pin.sym} 300 1430 0 0 {name=lc8_1 lab=vss}
+C {lab_pin.sym} 300 1450 0 0 {name=lc8_2 lab=clkd}
+C {lab_pin.sym} 300 1470 0 0 {name=lc8_3 lab=clkc}
+C {lab_pin.sym} 300 1490 0 0 {name=lc8_4 lab=vinp}
+C {lab_pin.sym} 300 1510 0 0 {name=lc8_5 lab=vinn}
+C {lab_pin.sym} 300 1530 0 0 {name=lc8_6 lab=rp8}
+C {lab_pin.sym} 300 1550 0 0 {name=lc8_7 lab=rn8}
+C {lab_pin.sym} 500 1410 0 0 {name=lc8_q lab=q8}
 C {comparator.sym} 400 1600 0 0 {name=xcmp9}
-C {lab_pin.sym} 300 1610 0 0 {name=l138 lab=vdd}
-C {lab_pin.sym} 300 1630 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} 300 1650 0 0 {name=l140 lab=clkd}
-C {lab_pin.sym} 300 1670 0 0 {name=l141 lab=vinp}
-C {lab_pin.sym} 300 1690 0 0 {name=l142 lab=vinn}
-C {lab_pin.sym} 300 1710 0 0 {name=l143 lab=rp9}
-C {lab_pin.sym} 300 1730 0 0 {name=l144 lab=rn9}
-C {lab_pin.sym} 500 1610 0 0 {name=l145 lab=q9}
+C {lab_pin.sym} 300 1610 0 0 {name=lc9_0 lab=vdd}
+C {lab_pin.sym} 300 1630 0 0 {name=lc9_1 lab=vss}
+C {lab_pin.sym} 300 1650 0 0 {name=lc9_2 lab=clkd}
+C {lab_pin.sym} 300 1670 0 0 {name=lc9_3 lab=clkc}
+C {lab_pin.sym} 300 1690 0 0 {name=lc9_4 lab=vinp}
+C {lab_pin.sym} 300 1710 0 0 {name=lc9_5 lab=vinn}
+C {lab_pin.sym} 300 1730 0 0 {name=lc9_6 lab=rp9}
+C {lab_pin.sym} 300 1750 0 0 {name=lc9_7 lab=rn9}
+C {lab_pin.sym} 500 1610 0 0 {name=lc9_q lab=q9}
 C {comparator.sym} 400 1800 0 0 {name=xcmp10}
-C {lab_pin.sym} 300 1810 0 0 {name=l146 lab=vdd}
-C {lab_pin.sym} 300 1830 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 300 1850 0 0 {name=l148 lab=clkd}
-C {lab_pin.sym} 300 1870 0 0 {name=l149 lab=vinp}
-C {lab_pin.sym} 300 1890 0 0 {name=l150 lab=vinn}
-C {lab_pin.sym} 300 1910 0 0 {name=l151 lab=rp10}
-C {lab_pin.sym} 300 1930 0 0 {name=l152 lab=rn10}
-C {lab_pin.sym} 500 1810 0 0 {name=l153 lab=q10}
+C {lab_pin.sym} 300 1810 0 0 {name=lc10_0 lab=vdd}
+C {lab_pin.sym} 300 1830 0 0 {name=lc10_1 lab=vss}
+C {lab_pin.sym} 300 1850 0 0 {name=lc10_2 lab=clkd}
+C {lab_pin.sym} 300 1870 0 0 {name=lc10_3 lab=clkc}
+C {lab_pin.sym} 300 1890 0 0 {name=lc10_4 lab=vinp}
+C {lab_pin.sym} 300 1910 0 0 {name=lc10_5 lab=vinn}
+C {lab_pin.sym} 300 1930 0 0 {name=lc10_6 lab=rp10}
+C {lab_pin.sym} 300 1950 0 0 {name=lc10_7 lab=rn10}
+C {lab_pin.sym} 500 1810 0 0 {name=lc10_q lab=q10}
 C {comparator.sym} 400 2000 0 0 {name=xcmp11}
-C {lab_pin.sym} 300 2010 0 0 {name=l154 lab=vdd}
-C {lab_pin.sym} 300 2030 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 300 2050 0 0 {name=l156 lab=clkd}
-C {lab_pin.sym} 300 2070 0 0 {name=l157 lab=vinp}
-C {lab_pin.sym} 300 2090 0 0 {name=l158 lab=vinn}
-C {lab_pin.sym} 300 2110 0 0 {name=l159 lab=rp11}
-C {lab_pin.sym} 300 2130 0 0 {name=l160 lab=rn11}
-C {lab_pin.sym} 500 2010 0 0 {name=l161 lab=q11}
+C {lab_pin.sym} 300 2010 0 0 {name=lc11_0 lab=vdd}
+C {lab_pin.sym} 300 2030 0 0 {name=lc11_1 lab=vss}
+C {lab_pin.sym} 300 2050 0 0 {name=lc11_2 lab=clkd}
+C {lab_pin.sym} 300 2070 0 0 {name=lc11_3 lab=clkc}
+C {lab_pin.sym} 300 2090 0 0 {name=lc11_4 lab=vinp}
+C {lab_pin.sym} 300 2110 0 0 {name=lc11_5 lab=vinn}
+C {lab_pin.sym} 300 2130 0 0 {name=lc11_6 lab=rp11}
+C {lab_pin.sym} 300 2150 0 0 {name=lc11_7 lab=rn11}
+C {lab_pin.sym} 500 2010 0 0 {name=lc11_q lab=q11}
 C {comparator.sym} 400 2200 0 0 {name=xcmp12}
-C {lab_pin.sym} 300 2210 0 0 {name=l162 lab=vdd}
-C {lab_pin.sym} 300 2230 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 300 2250 0 0 {name=l164 lab=clkd}
-C {lab_pin.sym} 300 2270 0 0 {name=l165 lab=vinp}
-C {lab_pin.sym} 300 2290 0 0 {name=l166 lab=vinn}
-C {lab_pin.sym} 300 2310 0 0 {name=l167 lab=rp12}
-C {lab_pin.sym} 300 2330 0 0 {name=l168 lab=rn12}
-C {lab_pin.sym} 500 2210 0 0 {name=l169 lab=q12}
+C {lab_pin.sym} 300 2210 0 0 {name=lc12_0 lab=vdd}
+C {lab_pin.sym} 300 2230 0 0 {name=lc12_1 lab=vss}
+C {lab_pin.sym} 300 2250 0 0 {name=lc12_2 lab=clkd}
+C {lab_pin.sym} 300 2270 0 0 {name=lc12_3 lab=clkc}
+C {lab_pin.sym} 300 2290 0 0 {name=lc12_4 lab=vinp}
+C {lab_pin.sym} 300 2310 0 0 {name=lc12_5 lab=vinn}
+C {lab_pin.sym} 300 2330 0 0 {name=lc12_6 lab=rp12}
+C {lab_pin.sym} 300 2350 0 0 {name=lc12_7 lab=rn12}
+C {lab_pin.sym} 500 2210 0 0 {name=lc12_q lab=q12}
 C {comparator.sym} 400 2400 0 0 {name=xcmp13}
-C {lab_pin.sym} 300 2410 0 0 {name=l170 lab=vdd}
-C {lab_pin.sym} 300 2430 0 0 {name=l171 lab=vss}
-C {lab_pin.sym} 300 2450 0 0 {name=l172 lab=clkd}
-C {lab_pin.sym} 300 2470 0 0 {name=l173 lab=vinp}
-C {lab_pin.sym} 300 2490 0 0 {name=l174 lab=vinn}
-C {lab_pin.sym} 300 2510 0 0 {name=l175 lab=rp13}
-C {lab_pin.sym} 300 2530 0 0 {name=l176 lab=rn13}
-C {lab_pin.sym} 500 2410 0 0 {name=l177 lab=q13}
+C {lab_pin.sym} 300 2410 0 0 {name=lc13_0 lab=vdd}
+C {lab_pin.sym} 300 2430 0 0 {name=lc13_1 lab=vss}
+C {lab_pin.sym} 300 2450 0 0 {name=lc13_2 lab=clkd}
+C {lab_pin.sym} 300 2470 0 0 {name=lc13_3 lab=clkc}
+C {lab_pin.sym} 300 2490 0 0 {name=lc13_4 lab=vinp}
+C {lab_pin.sym} 300 2510 0 0 {name=lc13_5 lab=vinn}
+C {lab_pin.sym} 300 2530 0 0 {name=lc13_6 lab=rp13}
+C {lab_pin.sym} 300 2550 0 0 {name=lc13_7 lab=rn13}
+C {lab_pin.sym} 500 2410 0 0 {name=lc13_q lab=q13}
 C {comparator.sym} 400 2600 0 0 {name=xcmp14}
-C {lab_pin.sym} 300 2610 0 0 {name=l178 lab=vdd}
-C {lab_pin.sym} 300 2630 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} 300 2650 0 0 {name=l180 lab=clkd}
-C {lab_pin.sym} 300 2670 0 0 {name=l181 lab=vinp}
-C {lab_pin.sym} 300 2690 0 0 {name=l182 lab=vinn}
-C {lab_pin.sym} 300 2710 0 0 {name=l183 lab=rp14}
-C {lab_pin.sym} 300 2730 0 0 {name=l184 lab=rn14}
-C {lab_pin.sym} 500 2610 0 0 {name=l185 lab=q14}
+C {lab_pin.sym} 300 2610 0 0 {name=lc14_0 lab=vdd}
+C {lab_pin.sym} 300 2630 0 0 {name=lc14_1 lab=vss}
+C {lab_pin.sym} 300 2650 0 0 {name=lc14_2 lab=clkd}
+C {lab_pin.sym} 300 2670 0 0 {name=lc14_3 lab=clkc}
+C {lab_pin.sym} 300 2690 0 0 {name=lc14_4 lab=vinp}
+C {lab_pin.sym} 300 2710 0 0 {name=lc14_5 lab=vinn}
+C {lab_pin.sym} 300 2730 0 0 {name=lc14_6 lab=rp14}
+C {lab_pin.sym} 300 2750 0 0 {name=lc14_7 lab=rn14}
+C {lab_pin.sym} 500 2610 0 0 {name=lc14_q lab=q14}
 C {comparator.sym} 400 2800 0 0 {name=xcmp15}
-C {lab_pin.sym} 300 2810 0 0 {name=l186 lab=vdd}
-C {lab_pin.sym} 300 2830 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 300 2850 0 0 {name=l188 lab=clkd}
-C {lab_pin.sym} 300 2870 0 0 {name=l189 lab=vinp}
-C {lab_pin.sym} 300 2890 0 0 {name=l190 lab=vinn}
-C {lab_pin.sym} 300 2910 0 0 {name=l191 lab=rp15}
-C {lab_pin.sym} 300 2930 0 0 {name=l192 lab=rn15}
-C {lab_pin.sym} 500 2810 0 0 {name=l193 lab=q15}
+C {lab_pin.sym} 300 2810 0 0 {name=lc15_0 lab=vdd}
+C {lab_pin.sym} 300 2830 0 0 {name=lc15_1 lab=vss}
+C {lab_pin.sym} 300 2850 0 0 {name=lc15_2 lab=clkd}
+C {lab_pin.sym} 300 2870 0 0 {name=lc15_3 lab=clkc}
+C {lab_pin.sym} 300 2890 0 0 {name=lc15_4 lab=vinp}
+C {lab_pin.sym} 300 2910 0 0 {name=lc15_5 lab=vinn}
+C {lab_pin.sym} 300 2930 0 0 {name=lc15_6 lab=rp15}
+C {lab_pin.sym} 300 2950 0 0 {name=lc15_7 lab=rn15}
+C {lab_pin.sym} 500 2810 0 0 {name=lc15_q lab=q15}
 C {sg13g2_pr/cap_cpara.sym} -500 1200 0 0 {name=Cwtop model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -500 1170 0 0 {name=l194 lab=top}
 C {lab_pin.sym} -500 1230 0 0 {name=l195 lab=vss}
