@@ -10,7 +10,7 @@ vlogic vdd 0 {vdd}
 * CLOCK
 vclk clksrc 0 pulse(0 {vdd} 0.2n 30p 30p 470p 1n)
 xrclk clksrc clk 0 rsil w=2u l=13u
-xbuf vddb 0 clk clkd clkbuf
+xbuf vddb 0 clk clkd clkc clkbuf
 
 * CAPTURE REGISTER
 xinv clkb clkd vdd 0 sg13g2_inv_1
@@ -50,21 +50,21 @@ xcinp vinp 0 cparasitic c=100f
 xcinn vinn 0 cparasitic c=100f
 
 * COMPARATORS
-xc1 vddc 0 clkd vinp vinn rp1 rn1 q1 comparator
-xc2 vddc 0 clkd vinp vinn rp2 rn2 q2 comparator
-xc3 vddc 0 clkd vinp vinn rp3 rn3 q3 comparator
-xc4 vddc 0 clkd vinp vinn rp4 rn4 q4 comparator
-xc5 vddc 0 clkd vinp vinn rp5 rn5 q5 comparator
-xc6 vddc 0 clkd vinp vinn rp6 rn6 q6 comparator
-xc7 vddc 0 clkd vinp vinn rp7 rn7 q7 comparator
-xc8 vddc 0 clkd vinp vinn rp8 rn8 q8 comparator
-xc9 vddc 0 clkd vinp vinn rp9 rn9 q9 comparator
-xc10 vddc 0 clkd vinp vinn rp10 rn10 q10 comparator
-xc11 vddc 0 clkd vinp vinn rp11 rn11 q11 comparator
-xc12 vddc 0 clkd vinp vinn rp12 rn12 q12 comparator
-xc13 vddc 0 clkd vinp vinn rp13 rn13 q13 comparator
-xc14 vddc 0 clkd vinp vinn rp14 rn14 q14 comparator
-xc15 vddc 0 clkd vinp vinn rp15 rn15 q15 comparator
+xc1 vddc 0 clkd clkc vinp vinn rp1 rn1 q1 comparator
+xc2 vddc 0 clkd clkc vinp vinn rp2 rn2 q2 comparator
+xc3 vddc 0 clkd clkc vinp vinn rp3 rn3 q3 comparator
+xc4 vddc 0 clkd clkc vinp vinn rp4 rn4 q4 comparator
+xc5 vddc 0 clkd clkc vinp vinn rp5 rn5 q5 comparator
+xc6 vddc 0 clkd clkc vinp vinn rp6 rn6 q6 comparator
+xc7 vddc 0 clkd clkc vinp vinn rp7 rn7 q7 comparator
+xc8 vddc 0 clkd clkc vinp vinn rp8 rn8 q8 comparator
+xc9 vddc 0 clkd clkc vinp vinn rp9 rn9 q9 comparator
+xc10 vddc 0 clkd clkc vinp vinn rp10 rn10 q10 comparator
+xc11 vddc 0 clkd clkc vinp vinn rp11 rn11 q11 comparator
+xc12 vddc 0 clkd clkc vinp vinn rp12 rn12 q12 comparator
+xc13 vddc 0 clkd clkc vinp vinn rp13 rn13 q13 comparator
+xc14 vddc 0 clkd clkc vinp vinn rp14 rn14 q14 comparator
+xc15 vddc 0 clkd clkc vinp vinn rp15 rn15 q15 comparator
 xl2 ql2 q2 vdd 0 sg13g2_inv_1
 xl3 ql3 q3 vdd 0 sg13g2_inv_1
 xl4 ql4 q4 vdd 0 sg13g2_inv_1
@@ -83,19 +83,33 @@ xl15 ql15 q15 vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vdd clkd vbuf#branch vcomp#branch
+save vdd clkd clkc vbuf#branch vcomp#branch
 tran 1p 4.2n
 * EDGES AND SUPPLY CURRENTS
 let low = 0.1 * v(vdd)[0]
 let high = 0.9 * v(vdd)[0]
 meas tran rise trig v(clkd) val=$&low rise=3 targ v(clkd) val=$&high rise=3
 meas tran fall trig v(clkd) val=$&high fall=3 targ v(clkd) val=$&low fall=3
+meas tran crise trig v(clkc) val=$&low rise=3 targ v(clkc) val=$&high rise=3
+meas tran cfall trig v(clkc) val=$&high fall=3 targ v(clkc) val=$&low fall=3
+
+* COMPENSATION EDGES AGAINST THE CLOCK
+let half = 0.5 * v(vdd)[0]
+meas tran drise when v(clkd)=$&half rise=3
+meas tran dfall when v(clkd)=$&half fall=3
+meas tran crisehalf when v(clkc)=$&half rise=3
+meas tran cfallhalf when v(clkc)=$&half fall=3
 meas tran ibuf avg i(vbuf) from=2.2n to=4.2n
 meas tran icomp avg i(vcomp) from=2.2n to=4.2n
 let clock_rise_ps = rise * 1e12
 let clock_fall_ps = fall * 1e12
+let clkc_rise_ps = crise * 1e12
+let clkc_fall_ps = cfall * 1e12
+let clkc_eval_delay_ps = (crisehalf - drise) * 1e12
+let clkc_reset_delay_ps = (cfallhalf - dfall) * 1e12
 let clkbuf_power_mw = -ibuf * v(vdd)[0] * 1e3
 let comparator_power_mw = -icomp * v(vdd)[0] * 1e3 / 15
-print clock_rise_ps clock_fall_ps clkbuf_power_mw comparator_power_mw
+print clock_rise_ps clock_fall_ps clkc_rise_ps clkc_fall_ps clkc_eval_delay_ps clkc_reset_delay_ps
+print clkbuf_power_mw comparator_power_mw
 .endc
 .end

@@ -1,16 +1,19 @@
 comparator decision time at the references of comparator 1
 
-.param vcm=0.70 trip=-0.28 od=1m pre=-100m
+.param vcm=0.70 trip=-0.28 od=4m pre=-100m
 
 * SUPPLIES
 vsup vdd 0 {vdd}
 
 * CLOCK
-* The other fourteen comparators and the capture register load the spine as a kit capacitor.
+* The other fourteen comparators load clkd with their clocked gates and clkc with their
+* compensation devices, whose gates sit near the common mode.
 vclk clksrc 0 pulse(0 {vdd} 0.05n 30p 30p 470p 1n)
 xrclk clksrc clk 0 rsil w=2u l=13u
-xbuf vdd 0 clk clkd clkbuf
-xspine clkd 0 cparasitic c=3.7p
+xbuf vdd 0 clk clkd clkc clkbuf
+xspine clkd 0 cparasitic c=1.0p
+vmid mid 0 {vcm}
+xcompload clkc mid clkc 0 sg13_lv_nmos w=14u l=0.5u ng=2 m=56
 xinv clkb clkd vdd 0 sg13g2_inv_1
 xflop r rb clkb q vdd vdd 0 sg13g2_dfrbp_1
 
@@ -33,7 +36,7 @@ xrinn innsrc vinn 0 rsil w=2u l=13u
 xcinp vinp 0 cparasitic c=100f
 xcinn vinn 0 cparasitic c=100f
 
-xdut vdd 0 clkd vinp vinn vrefp vrefn q comparator
+xdut vdd 0 clkd clkc vinp vinn vrefp vrefn q comparator
 
 .control
 set num_threads=1
@@ -74,7 +77,7 @@ end
 
 * RISING DECISION
 alterparam trip = $trip_rise
-alterparam od = 1m
+alterparam od = 4m
 alterparam pre = -100m
 reset
 tran 1p 2n
@@ -85,7 +88,7 @@ set rise_s = $&trise
 
 * FALLING DECISION
 alterparam trip = $trip_fall
-alterparam od = -1m
+alterparam od = -4m
 alterparam pre = 100m
 reset
 tran 1p 2n
@@ -101,6 +104,9 @@ end
 let trip_rise_mv = ($trip_rise + 0.28) * 1000
 let trip_fall_mv = ($trip_fall + 0.28) * 1000
 let hysteresis_mv = trip_rise_mv - trip_fall_mv
-print trip_rise_mv trip_fall_mv hysteresis_mv decision_rise_ps decision_fall_ps decision_ps
+
+* The capture register samples q 310 ps after the rising edge of clkd.
+let capture_margin_ps = 310 - decision_ps
+print trip_rise_mv trip_fall_mv hysteresis_mv decision_rise_ps decision_fall_ps decision_ps capture_margin_ps
 .endc
 .end

@@ -39,24 +39,24 @@ C {lab_pin.sym} 520 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l16 lab=vinn}
 T {equal to MINP, own instance} 590 -20 0 0 0.2 0.2 {}
 T {TAIL AND STOP} -400 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 500 0 0 {name=MTAIL l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 500 0 0 {name=MTAIL l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 470 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -380 530 0 1 {name=l18 lab=ts}
 C {lab_pin.sym} -380 500 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -420 500 0 0 {name=l20 lab=clk}
-T {clocked tail, sets the integration current} -310 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MSTOP l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clocked tail} -310 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MSTOP l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 470 0 1 {name=l21 lab=ts}
 C {lab_pin.sym} -80 530 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -80 500 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -120 500 0 0 {name=l24 lab=run}
 T {opens once either output has fallen} -10 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MPRT l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MPRT l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 530 0 1 {name=l26 lab=tail}
 C {lab_pin.sym} 220 500 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 180 500 0 0 {name=l28 lab=clk}
-T {tail precharge to vdd, never left floating} 290 480 0 0 0.2 0.2 {}
+T {tail precharge to vdd} 290 480 0 0 0.2 0.2 {}
 T {RESET} -400 800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 900 0 0 {name=MRDA l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 870 0 1 {name=l29 lab=vdd}
@@ -70,13 +70,13 @@ C {lab_pin.sym} -80 930 0 1 {name=l34 lab=db}
 C {lab_pin.sym} -80 900 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -120 900 0 0 {name=l36 lab=clk}
 T {reset of db} -10 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MRA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MRA l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 870 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 930 0 1 {name=l38 lab=outa}
 C {lab_pin.sym} 220 900 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 180 900 0 0 {name=l40 lab=clk}
 T {reset of outa} 290 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=MRB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=MRB l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 870 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 520 930 0 1 {name=l42 lab=outb}
 C {lab_pin.sym} 520 900 0 1 {name=l43 lab=vdd}
@@ -108,25 +108,25 @@ C {lab_pin.sym} 520 1300 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 480 1300 0 0 {name=l60 lab=outa}
 T {latch PMOS} 590 1280 0 0 0.2 0.2 {}
 T {CHARGE COMPENSATION} -400 1600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 1700 0 0 {name=MCINP l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1700 0 0 {name=MCINP l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1670 0 1 {name=l61 lab=clkc}
 C {lab_pin.sym} -380 1730 0 1 {name=l62 lab=clkc}
 C {lab_pin.sym} -380 1700 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} -420 1700 0 0 {name=l64 lab=vinp}
-T {same L as MINP, its channel empties as MINP's forms} -310 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1700 0 0 {name=MCREFN l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same L as MINP, 14u for the least threshold error at comparator 1} -310 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1700 0 0 {name=MCREFN l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1670 0 1 {name=l65 lab=clkc}
 C {lab_pin.sym} -80 1730 0 1 {name=l66 lab=clkc}
 C {lab_pin.sym} -80 1700 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} -120 1700 0 0 {name=l68 lab=vrefn}
 T {same as MCINP} -10 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MCREFP l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MCREFP l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1670 0 1 {name=l69 lab=clkc}
 C {lab_pin.sym} 220 1730 0 1 {name=l70 lab=clkc}
 C {lab_pin.sym} 220 1700 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 180 1700 0 0 {name=l72 lab=vrefp}
 T {same as MCINP} 290 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MCINN l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MCINN l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1670 0 1 {name=l73 lab=clkc}
 C {lab_pin.sym} 520 1730 0 1 {name=l74 lab=clkc}
 C {lab_pin.sym} 520 1700 0 1 {name=l75 lab=vss}
@@ -157,38 +157,38 @@ C {lab_pin.sym} 2020 -270 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 2020 -300 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1980 -300 0 0 {name=l92 lab=outb}
 T {buffer} 2090 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -150 0 0 {name=MBPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -150 0 0 {name=MBPA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -180 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1120 -120 0 1 {name=l94 lab=sa}
 C {lab_pin.sym} 1120 -150 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1080 -150 0 0 {name=l96 lab=ia}
 T {buffer} 1190 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -150 0 0 {name=MBNA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -150 0 0 {name=MBNA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -180 0 1 {name=l97 lab=sa}
 C {lab_pin.sym} 1420 -120 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1420 -150 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1380 -150 0 0 {name=l100 lab=ia}
 T {buffer} 1490 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -150 0 0 {name=MBPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -150 0 0 {name=MBPB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -180 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 1720 -120 0 1 {name=l102 lab=sb}
 C {lab_pin.sym} 1720 -150 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 1680 -150 0 0 {name=l104 lab=ib}
 T {buffer} 1790 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=MBNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=MBNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -180 0 1 {name=l105 lab=sb}
 C {lab_pin.sym} 2020 -120 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 2020 -150 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1980 -150 0 0 {name=l108 lab=ib}
 T {buffer} 2090 -170 0 0 0.2 0.2 {}
 T {STOP GATE} 1100 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MNOP1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MNOP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1120 330 0 1 {name=l110 lab=nr}
 C {lab_pin.sym} 1120 300 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1080 300 0 0 {name=l112 lab=ia}
-T {NOR of the inverted outputs} 1190 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MNOP2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR of the inverted outputs drives MSTOP} 1190 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MNOP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l113 lab=nr}
 C {lab_pin.sym} 1420 330 0 1 {name=l114 lab=run}
 C {lab_pin.sym} 1420 300 0 1 {name=l115 lab=vdd}
