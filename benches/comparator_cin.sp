@@ -1,6 +1,6 @@
 comparator input capacitance with the clock low and high, references of comparator 1
 
-.param vcm=0.70 vd=-0.27 vclockload=3.7p
+.param vcm=0.70 vd=-0.27 vclockload=1.0p
 .param stepinp=0 stepinn=0 steprefp=0 steprefn=0
 
 * SUPPLIES
@@ -9,8 +9,10 @@ vsup vdd 0 {vdd}
 * CLOCK
 vclk clksrc 0 pulse(0 {vdd} 0.05n 30p 30p 470p 1n)
 xrclk clksrc clk 0 rsil w=2u l=13u
-xbuf vdd 0 clk clkd clkbuf
+xbuf vdd 0 clk clkd clkc clkbuf
 xload clkd 0 cparasitic c={vclockload}
+vmid mid 0 {vcm}
+xcompload clkc mid clkc 0 sg13_lv_nmos w=19u l=0.5u ng=2 m=56
 
 * INPUTS
 * Every pin is driven through 50 ohm so that a 5 mV step settles within each clock phase. The step
@@ -29,7 +31,7 @@ xinn topinn vinn 0 pindrive
 xrefp toprefp vrefp 0 pindrive
 xrefn toprefn vrefn 0 pindrive
 
-xdut vdd 0 clkd vinp vinn vrefp vrefn q comparator
+xdut vdd 0 clkd clkc vinp vinn vrefp vrefn q comparator
 xinv ql q vdd 0 sg13g2_inv_1
 
 .control

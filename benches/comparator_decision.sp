@@ -13,7 +13,7 @@ xrclk clksrc clk 0 rsil w=2u l=13u
 xbuf vdd 0 clk clkd clkc clkbuf
 xspine clkd 0 cparasitic c=1.0p
 vmid mid 0 {vcm}
-xcompload clkc mid clkc 0 sg13_lv_nmos w=14u l=0.5u ng=2 m=56
+xcompload clkc mid clkc 0 sg13_lv_nmos w=19u l=0.5u ng=2 m=56
 xinv clkb clkd vdd 0 sg13g2_inv_1
 xflop r rb clkb q vdd vdd 0 sg13g2_dfrbp_1
 

@@ -4,11 +4,14 @@ comparator input offset at comparators 1 and 8, successive approximation
 vsup vdd 0 {vdd}
 
 * CLOCK
-* The other thirteen comparators and the capture register load the spine as a kit capacitor.
+* The other thirteen comparators load clkd with their clocked gates and clkc with their
+* compensation devices, whose gates sit near the common mode.
 vclk clksrc 0 pulse(0 {vdd} 0.05n 30p 30p 470p 1n)
 xrclk clksrc clk 0 rsil w=2u l=13u
-xbuf vdd 0 clk clkd clkbuf
-xspine clkd 0 cparasitic c=3.45p
+xbuf vdd 0 clk clkd clkc clkbuf
+xspine clkd 0 cparasitic c=0.9p
+vmid mid 0 0.7
+xcompload clkc mid clkc 0 sg13_lv_nmos w=19u l=0.5u ng=2 m=52
 xinv clkb clkd vdd 0 sg13g2_inv_1
 
 * TAP FILTERS
@@ -35,7 +38,7 @@ xrinp1 inpsrc1 inp1 0 rsil w=2u l=13u
 xrinn1 innsrc1 inn1 0 rsil w=2u l=13u
 xcinp1 inp1 0 cparasitic c=100f
 xcinn1 inn1 0 cparasitic c=100f
-xcomp1 vdd 0 clkd inp1 inn1 rp1 rn1 q1 comparator
+xcomp1 vdd 0 clkd clkc inp1 inn1 rp1 rn1 q1 comparator
 xflop1 r1 rb1 clkb q1 vdd vdd 0 sg13g2_dfrbp_1
 
 * COMPARATOR 8
@@ -46,7 +49,7 @@ xrinp8 inpsrc8 inp8 0 rsil w=2u l=13u
 xrinn8 innsrc8 inn8 0 rsil w=2u l=13u
 xcinp8 inp8 0 cparasitic c=100f
 xcinn8 inn8 0 cparasitic c=100f
-xcomp8 vdd 0 clkd inp8 inn8 rp8 rn8 q8 comparator
+xcomp8 vdd 0 clkd clkc inp8 inn8 rp8 rn8 q8 comparator
 xflop8 r8 rb8 clkb q8 vdd vdd 0 sg13g2_dfrbp_1
 
 .control

@@ -65,7 +65,7 @@ C {lab_pin.sym} -380 530 0 1 {name=l34 lab=rt}
 C {lab_pin.sym} -380 500 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -420 500 0 0 {name=l36 lab=clk}
 T {precharge} -310 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MRN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MRN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 470 0 1 {name=l37 lab=rt}
 C {lab_pin.sym} -80 530 0 1 {name=l38 lab=rs1}
 C {lab_pin.sym} -80 500 0 1 {name=l39 lab=vss}

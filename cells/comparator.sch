@@ -108,25 +108,25 @@ C {lab_pin.sym} 520 1300 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 480 1300 0 0 {name=l60 lab=outa}
 T {latch PMOS} 590 1280 0 0 0.2 0.2 {}
 T {CHARGE COMPENSATION} -400 1600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 1700 0 0 {name=MCINP l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1700 0 0 {name=MCINP l=0.5u w=19u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1670 0 1 {name=l61 lab=clkc}
 C {lab_pin.sym} -380 1730 0 1 {name=l62 lab=clkc}
 C {lab_pin.sym} -380 1700 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} -420 1700 0 0 {name=l64 lab=vinp}
-T {same L as MINP, 14u for the least threshold error at comparator 1} -310 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1700 0 0 {name=MCREFN l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same L as MINP, 19u balances the charge of each edge} -310 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1700 0 0 {name=MCREFN l=0.5u w=19u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1670 0 1 {name=l65 lab=clkc}
 C {lab_pin.sym} -80 1730 0 1 {name=l66 lab=clkc}
 C {lab_pin.sym} -80 1700 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} -120 1700 0 0 {name=l68 lab=vrefn}
 T {same as MCINP} -10 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MCREFP l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MCREFP l=0.5u w=19u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1670 0 1 {name=l69 lab=clkc}
 C {lab_pin.sym} 220 1730 0 1 {name=l70 lab=clkc}
 C {lab_pin.sym} 220 1700 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 180 1700 0 0 {name=l72 lab=vrefp}
 T {same as MCINP} 290 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MCINN l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MCINN l=0.5u w=19u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1670 0 1 {name=l73 lab=clkc}
 C {lab_pin.sym} 520 1730 0 1 {name=l74 lab=clkc}
 C {lab_pin.sym} 520 1700 0 1 {name=l75 lab=vss}
