@@ -39,7 +39,7 @@ C {lab_pin.sym} -380 120 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -380 180 0 1 {name=l18 lab=c3}
 C {lab_pin.sym} -380 150 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -420 150 0 0 {name=l20 lab=c2}
-T {also drives the clkc gate} -310 130 0 0 0.2 0.2 {}
+T {fan-out of four} -310 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 150 0 0 {name=MN3 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 120 0 1 {name=l21 lab=c3}
 C {lab_pin.sym} -80 180 0 1 {name=l22 lab=vss}
@@ -70,7 +70,7 @@ C {lab_pin.sym} -80 470 0 1 {name=l37 lab=rt}
 C {lab_pin.sym} -80 530 0 1 {name=l38 lab=rs1}
 C {lab_pin.sym} -80 500 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -120 500 0 0 {name=l40 lab=clk}
-T {copy of MTAIL, on the clock pin so that clkc rises as the tails fall} -10 480 0 0 0.2 0.2 {}
+T {a quarter of MTAIL, on the clock pin, so that clkc rises once the tails have fallen} -10 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MRS1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l41 lab=rs1}
 C {lab_pin.sym} 220 530 0 1 {name=l42 lab=vss}

@@ -1,0 +1,164 @@
+Comparator and clock buffer
+===========================
+
+Each of the fifteen comparators is a four-input StrongARM with NMOS inputs. Side A carries
+``vinp`` and ``vrefn`` on drain ``da``, side B carries ``vrefp`` and ``vinn`` on drain ``db``, so
+side A wins when ``vinp - vinn`` exceeds ``vrefp - vrefn``. The two cross-coupled latch pairs sit
+on ``da`` and ``db`` and their outputs ``outa`` and ``outb`` feed a NAND SR latch through two
+inverters each, which holds ``q`` through the reset phase.
+
+Operation
+---------
+
+While ``clk`` is low every internal node is held by a PMOS to ``vdd``: the tail, both input
+drains and both outputs. The input devices then have source and drain at ``vdd`` and carry no
+channel, so nothing drifts through the reset phase and each edge starts from the same state.
+
+On the rising edge ``MTAIL`` pulls the tail down through ``MSTOP``. The input devices integrate
+onto ``da`` and ``db`` until the latch NMOS turn on and the outputs regenerate. The first inverter
+on each output (``ia``, ``ib``) has a strong PMOS, so it switches while the falling output is
+still near 0.7 V. A NOR of ``ia`` and ``ib`` (``run``) then opens ``MSTOP`` and the tail stops.
+The tail is stopped from the outputs, not from a fixed pulse, so a late decision keeps its
+current until it completes.
+
+Each of the four input nodes carries a compensation device of the input device's type and length
+(``MCINP``, ``MCREFN``, ``MCREFP``, ``MCINN``) with source and drain on ``clkc``. When ``clkc``
+rises its channel empties into the gate node while the input device's channel forms, and the
+reverse happens at reset. Because the compensation sits on the same gate node, its charge follows
+the input level, the threshold voltage and the corner.
+
+The clock buffer drives two branches from the clock pin. The four-stage chain drives ``clkd``,
+the spine of the fifteen tails and the capture clock. The compensation clock ``clkc`` is taken
+from a replica of the comparator tail: ``MRN`` and ``MRS1`` discharge node ``rt`` from the clock
+pin like ``MTAIL`` and ``MSTOP`` discharge the tail, a high-threshold detector (``MCP1``,
+``MCN1``) sees ``rt`` fall, and two inverters drive the sixty compensation devices. The detector's
+weak NMOS delays the reset edge of ``clkc`` until the tails have been released. Both edges
+therefore move with the tail's speed over the corners instead of following a fixed delay.
+
+Ports
+-----
+
+========== ========= ===========================================================
+Port       Direction Function
+========== ========= ===========================================================
+vdd, vss   supply    1.2 V supply
+clk        in        Evaluates while high (``clkd`` from the clock buffer)
+clkc       in        Compensation clock from the clock buffer
+vinp, vinn in        Signal inputs, direct from the input bus
+vrefp      in        Reference from tap k through its gate
+vrefn      in        Reference from tap 16 - k through its gate
+q          out       High when ``vinp - vinn`` exceeds ``vrefp - vrefn``, held through reset
+========== ========= ===========================================================
+
+The clock buffer has the ports ``vdd``, ``vss``, ``clk`` (clock pin), ``clkd`` (tail spine and
+capture clock) and ``clkc`` (compensation spine).
+
+Devices
+-------
+
+============================ ========================== =====================================
+Device                       Size                       Reason
+============================ ========================== =====================================
+MINP, MREFN, MREFP, MINN     NMOS 24/0.5 um, 4 fingers  12 um2, 1.1 mV sigma each at
+                                                        3.9 mV um. One instance each, so each
+                                                        draws its own mismatch.
+MTAIL, MSTOP                 NMOS 16/0.13 um            Tail and its stop, in series
+MPRT                         PMOS 6/0.13 um             Sets the tail to ``vdd`` in reset
+MRDA, MRDB, MRA, MRB         PMOS 4, 4, 3, 3/0.13 um    Reset of drains and outputs
+MNA, MNB                     NMOS 8/0.25 um             Latch, 2 um2
+MPA, MPB                     PMOS 4/0.25 um             Latch
+MCINP, MCREFN, MCREFP, MCINN NMOS 19/0.5 um, 2 fingers  Compensation, width from the
+                                                        comparator kick testbench
+MBPA1, MBPB1 with MBNA1,     PMOS 4 um, NMOS 0.5 um     High threshold, so the tail stops
+MBNB1                                                   early
+MNOP1, MNOP2, MNON1, MNON2   PMOS 6 um, NMOS 3 um       NOR that drives ``MSTOP``
+============================ ========================== =====================================
+
+In the clock buffer the replica tail (``MRN`` 4 um, ``MRS1`` 16 um, two 24/0.5 um loads for the
+input sources) is precharged by ``MRP`` from the clock pin, and ``clkc`` is driven by a
+240/240 um inverter. The ``clkd`` chain tapers from 6/3 um to 240/120 um. Both spines carry an
+estimated 80 fF of wire.
+
+Testbenches
+-----------
+
+The comparator testbenches are run with
+``signoff sim blocks/comparator.toml BENCH --corner CORNER``.
+
+================= ==============================================================================
+Testbench         What it prints
+================= ==============================================================================
+comparator_kick   Net charge per edge at each pin, compensated and with ``clkc`` held at
+                  ``vdd``, their ratio (``balance_*``, the worst as ``balance_worst``), and the
+                  comparator's supply charge per cycle, at the levels of comparators 1, 8 and 15
+comparator_clock  10 to 90% times of ``clkd`` and ``clkc``, the delay of each ``clkc`` edge
+                  after ``clkd``, and the power of the clock buffer and of one comparator, with
+                  all fifteen comparators on the spines
+comparator_decision Trip points at comparator 1's levels from either side, and the delay from the
+                  rising ``clkd`` to ``q`` for 4 mV of overdrive in each direction against the
+                  310 ps capture instant
+offset            Input offset at comparators 1 and 8 by successive approximation (run with
+                  ``--samples 30`` on ``signoff/quantizer.toml``)
+================= ==============================================================================
+
+The reference pins of the block testbenches see a tap (rsil and 148.6 fF of cap_cmim) behind a
+500 ohm rppd that stands in for refnet's gate. The signal pins see 50 ohm and 100 fF. The other
+comparators load ``clkd`` as a kit capacitor and ``clkc`` with their compensation devices.
+
+Results
+-------
+
+All figures are from the schematic. The block testbenches were run at tt, ss_cold and ff_hot, the
+whole-converter testbenches at tt.
+
+================================================ ========= ========= ========= ==============
+Figure (testbench)                               tt        ss_cold   ff_hot    Target
+================================================ ========= ========= ========= ==============
+Worst compensated/held charge ratio (kick)       0.123     0.137     0.175     1/30 (0.033)
+Comparator supply charge per cycle, fC (kick)    508-517   387-438   578-621
+Comparator power, mW (clock, all fifteen)        0.57      0.45      0.72      0.3 at tt
+Clock buffer power, mW (clock)                   11.1      8.7       14.3      2.5 at tt
+clkd rise/fall 10-90%, ps (clock)                45/38     58/53     37/33     near 30
+clkc rise/fall 10-90%, ps (clock)                99/65     146/89    78/57
+clkc rising edge after clkd, ps (clock)          98        158       71        about 100 at tt
+clkc falling edge after clkd, ps (clock)         61        95        47        about 40 at tt
+Trip error at comparator 1, mV (decision)        -3.2      no result -24.1
+Decision, 4 mV overdrive, ps (decision)          402       no result 441       under 310
+================================================ ========= ========= ========= ==============
+
+At ss_cold the decision testbench finds no falling decision within its 2 ns window, so it prints
+no figure there. At ff_hot the rising decision takes 250 ps and the falling one 441 ps.
+
+The whole converter at tt (``signoff sim signoff/quantizer.toml ramp kickback --corner tt``):
+
+=============================== ========= ==========
+Figure                          tt        Limit
+=============================== ========= ==========
+ramp.codes                      16        at least 16
+ramp.bubbles                    0         0
+ramp.threshold_error_lsb        0.55      0.3
+kickback.residual_mv            2.93      4
+kickback.cm_diff_mv             3.21      4
+kickback.cm_diff_integration_mv 7.46      4
+kickback.ref_span_mv            320.09    315.2 to 324.8
+kickback.ref_cm_mv              699.64    690 to 710
+=============================== ========= ==========
+
+The ramp's thresholds sit from -10 mV (comparators 1 and 2) to +22 mV (comparator 15) off their
+ideal values, with comparator 8 at +6 mV, so most of the error is a common shift and a gain of
+about 1.04.
+
+Open points
+-----------
+
+- The decision for 4 mV takes about 400 ps at tt, against 310 ps. The outputs fall together to
+  about 0.5 V before they separate, where both latch pairs are weak, and the input devices are in
+  triode by then.
+- The tail stops only after the outputs have separated, so the input devices still end the
+  evaluation in triode. The compensation then tracks the input charge to within 2 to 18% over the
+  levels and corners, not a thirtieth.
+- The power is far over its budget. Each comparator takes about 510 fC a cycle at tt, and the
+  sixty compensation devices with their 240 um driver make ``clkc`` cost more than ``clkd``.
+- The latch offset and the integration gain are not measured yet.
+- The whole converter was run at tt only for the ramp and the kickback testbench. The sine
+  testbench, which reports the power row, was not run.
