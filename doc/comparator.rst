@@ -124,6 +124,8 @@ clkc rising edge after clkd, ps (clock)          98        158       71        a
 clkc falling edge after clkd, ps (clock)         61        95        47        about 40 at tt
 Trip error at comparator 1, mV (decision)        -3.2      no result -24.1
 Decision, 4 mV overdrive, ps (decision)          402       no result 441       under 310
+Offset sigma, comparator 1, mV (offset, 30)      8.52                          4 (3.2 design)
+Offset sigma, comparator 8, mV (offset, 30)      4.36
 ================================================ ========= ========= ========= ==============
 
 At ss_cold the decision testbench finds no falling decision within its 2 ns window, so it prints
@@ -159,6 +161,9 @@ Open points
   levels and corners, not a thirtieth.
 - The power is far over its budget. Each comparator takes about 510 fC a cycle at tt, and the
   sixty compensation devices with their 240 um driver make ``clkc`` cost more than ``clkd``.
-- The latch offset and the integration gain are not measured yet.
+- The offset sigma (8.5 mV at comparator 1, 4.4 mV at comparator 8) is twice its row. The
+  input devices alone account for about 2.3 mV, so the rest comes from the latch and from the
+  kick, whose timing the mismatch also moves. The latch offset and the integration gain are not
+  measured yet.
 - The whole converter was run at tt only for the ramp and the kickback testbench. The sine
   testbench, which reports the power row, was not run.
