@@ -126,6 +126,7 @@ Trip error at comparator 1, mV (decision)        -3.2      no result -24.1
 Decision, 4 mV overdrive, ps (decision)          402       no result 441       under 310
 Offset sigma, comparator 1, mV (offset, 30)      8.52                          4 (3.2 design)
 Offset sigma, comparator 8, mV (offset, 30)      4.36
+Input capacitance per pin, fF (cin)              139-151
 ================================================ ========= ========= ========= ==============
 
 At ss_cold the decision testbench finds no falling decision within its 2 ns window, so it prints
