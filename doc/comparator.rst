@@ -12,12 +12,12 @@ Operation
 
 While ``clk`` is low every internal node is held by a PMOS to ``vdd``: the tail, both input
 drains and both outputs. The input devices then have source and drain at ``vdd`` and carry no
-channel, so nothing drifts through the reset phase and each edge starts from the same state.
+channel, so no node floats through the reset phase and each edge starts from the same state.
 
 On the rising edge ``MTAIL`` pulls the tail down through ``MSTOP``. The input devices integrate
 onto ``da`` and ``db`` until the latch NMOS turn on and the outputs regenerate. The first inverter
 on each output (``ia``, ``ib``) has a strong PMOS, so it switches while the falling output is
-still near 0.7 V. A NOR of ``ia`` and ``ib`` (``run``) then opens ``MSTOP`` and the tail stops.
+still near 0.7 V. A NOR of ``ia`` and ``ib`` (``run``) then turns ``MSTOP`` off and the tail stops.
 The tail is stopped from the outputs, not from a fixed pulse, so a late decision keeps its
 current until it completes.
 
@@ -85,21 +85,24 @@ Testbenches
 The comparator testbenches are run with
 ``signoff sim blocks/comparator.toml BENCH --corner CORNER``.
 
-================= ==============================================================================
-Testbench         What it prints
-================= ==============================================================================
-comparator_kick   Net charge per edge at each pin, compensated and with ``clkc`` held at
-                  ``vdd``, their ratio (``balance_*``, the worst as ``balance_worst``), and the
-                  comparator's supply charge per cycle, at the levels of comparators 1, 8 and 15
-comparator_clock  10 to 90% times of ``clkd`` and ``clkc``, the delay of each ``clkc`` edge
-                  after ``clkd``, and the power of the clock buffer and of one comparator, with
-                  all fifteen comparators on the spines
-comparator_decision Trip points at comparator 1's levels from either side, and the delay from the
-                  rising ``clkd`` to ``q`` for 4 mV of overdrive in each direction against the
-                  310 ps capture instant
-offset            Input offset at comparators 1 and 8 by successive approximation (run with
-                  ``--samples 30`` on ``signoff/quantizer.toml``)
-================= ==============================================================================
+=================== ============================================================================
+Testbench           What it prints
+=================== ============================================================================
+comparator_kick     Net charge per edge at each pin, compensated and with ``clkc`` held at
+                    ``vdd``, their ratio (``balance_*``, the worst as ``balance_worst``), and
+                    the comparator's supply charge per cycle, at the levels of comparators 1, 8
+                    and 15
+comparator_clock    10 to 90% times of ``clkd`` and ``clkc``, the delay of each ``clkc`` edge
+                    after ``clkd``, and the power of the clock buffer and of one comparator,
+                    with all fifteen comparators on the spines
+comparator_decision Trip points at comparator 1's levels from either side, and the delay from
+                    the rising ``clkd`` to ``q`` for 4 mV of overdrive in each direction against
+                    the 310 ps capture instant
+comparator_cin      Input capacitance of each pin with the clock high and low, comparator 1's
+                    levels
+offset              Input offset at comparators 1 and 8 by successive approximation (run with
+                    ``--samples 30`` on ``signoff/quantizer.toml``)
+=================== ============================================================================
 
 The reference pins of the block testbenches see a tap (rsil and 148.6 fF of cap_cmim) behind a
 500 ohm rppd that stands in for refnet's gate. The signal pins see 50 ohm and 100 fF. The other
