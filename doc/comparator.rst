@@ -150,7 +150,12 @@ kickback.ref_span_mv            320.09    315.2 to 324.8
 kickback.ref_cm_mv              699.64    690 to 710
 =============================== ========= ==========
 
-The ramp's thresholds sit from -10 mV (comparators 1 and 2) to +22 mV (comparator 15) off their
+The ramp was also run at the other two corners. At ss_cold it gives 16 codes, no bubble and
+0.55 LSB, with the thresholds from +22 mV (comparator 1) to -2 mV (comparator 15). At ff_hot it
+gives 16 codes, 13 bubbles and 0.55 LSB, with every threshold 18 to 22 mV low, which points at
+the slow falling decisions found there by the decision testbench.
+
+At tt the ramp's thresholds sit from -10 mV (comparators 1 and 2) to +22 mV (comparator 15) off their
 ideal values, with comparator 8 at +6 mV, so most of the error is a common shift and a gain of
 about 1.04.
 
