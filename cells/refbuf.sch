@@ -127,12 +127,12 @@ C {lab_pin.sym} 0 1120 0 1 {name=l71 lab=nnd}
 C {lab_pin.sym} 0 1180 0 1 {name=l72 lab=vss}
 T {15 kohm, sinks at about 0.2 V} 120 1130 0 0 0.2 0.2 {}
 T {OUTPUT CURRENT MASTER} 0 1520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1670 0 0 {name=MPO l=0.2u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1670 0 0 {name=MPO l=0.2u w=7.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1640 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 20 1700 0 1 {name=l74 lab=mo}
 C {lab_pin.sym} -20 1670 0 0 {name=l75 lab=pbo}
 C {lab_pin.sym} 20 1670 0 1 {name=l76 lab=vdd}
-T {one 38th of an output source} 120 1650 0 0 0.2 0.2 {}
+T {one 32nd of an output source} 120 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1670 0 0 {name=MPOC l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1640 0 1 {name=l77 lab=mo}
 C {lab_pin.sym} 620 1700 0 1 {name=l78 lab=pbo}
@@ -201,10 +201,10 @@ C {lab_pin.sym} 620 2960 0 1 {name=l118 lab=ctailb}
 C {lab_pin.sym} 580 2930 0 0 {name=l119 lab=cmr}
 C {lab_pin.sym} 620 2930 0 1 {name=l120 lab=vss}
 T {half-scale copy of M2, senses the references} 720 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 2930 0 0 {name=RDEG w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2930 0 0 {name=RDEG w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 2900 0 1 {name=l121 lab=ctaila}
 C {lab_pin.sym} 1200 2960 0 1 {name=l122 lab=ctailb}
-T {1.1 kohm, sets the CM crossover} 1320 2910 0 0 0.2 0.2 {}
+T {1.35 kohm, sets the CM crossover} 1320 2910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2930 0 0 {name=MPFR l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2900 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 1820 2960 0 1 {name=l124 lab=fr}
@@ -287,30 +287,30 @@ C {lab_pin.sym} 1800 4080 0 1 {name=l169 lab=topfb}
 C {lab_pin.sym} 1800 4140 0 1 {name=l170 lab=sb}
 T {20 kohm from the top ladder end} 1920 4090 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 0 4480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4630 0 0 {name=MNO1 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4630 0 0 {name=MNO1 l=0.13u w=136u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4600 0 1 {name=l171 lab=top}
 C {lab_pin.sym} 20 4660 0 1 {name=l172 lab=vss}
 C {lab_pin.sym} -20 4630 0 0 {name=l173 lab=x1}
 C {lab_pin.sym} 20 4630 0 1 {name=l174 lab=vss}
-T {class A driver, 0.5 to 1.0 mA} 120 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4630 0 0 {name=MNO2 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {class A driver, 0.4 to 0.7 mA} 120 4610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4630 0 0 {name=MNO2 l=0.13u w=136u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4600 0 1 {name=l175 lab=bot}
 C {lab_pin.sym} 620 4660 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 580 4630 0 0 {name=l177 lab=x2}
 C {lab_pin.sym} 620 4630 0 1 {name=l178 lab=vss}
-T {class A driver, 2.5 to 2.9 mA} 720 4610 0 0 0.2 0.2 {}
+T {class A driver, 2.3 to 2.7 mA} 720 4610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4630 0 0 {name=MPO1 l=0.2u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 4600 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1220 4660 0 1 {name=l180 lab=top}
 C {lab_pin.sym} 1180 4630 0 0 {name=l181 lab=pbo}
 C {lab_pin.sym} 1220 4630 0 1 {name=l182 lab=vdd}
-T {1.6 mA source, 1.5 times the largest ladder current} 1320 4610 0 0 0.2 0.2 {}
+T {1.4 mA source, 1.4 times the largest ladder current} 1320 4610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4630 0 0 {name=MPO2 l=0.2u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 4600 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 1820 4660 0 1 {name=l184 lab=bot}
 C {lab_pin.sym} 1780 4630 0 0 {name=l185 lab=pbo}
 C {lab_pin.sym} 1820 4630 0 1 {name=l186 lab=vdd}
-T {1.6 mA source, 1.5 times the largest ladder current} 1920 4610 0 0 0.2 0.2 {}
+T {1.4 mA source, 1.4 times the largest ladder current} 1920 4610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 4850 0 0 {name=CC1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4820 0 1 {name=l187 lab=x1}
 C {lab_pin.sym} 0 4880 0 1 {name=l188 lab=top}
