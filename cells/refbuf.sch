@@ -287,18 +287,18 @@ C {lab_pin.sym} 1800 4080 0 1 {name=l169 lab=topfb}
 C {lab_pin.sym} 1800 4140 0 1 {name=l170 lab=sb}
 T {20 kohm from the top ladder end} 1920 4090 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 0 4480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4630 0 0 {name=MNO1 l=0.13u w=136u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4630 0 0 {name=MNO1 l=0.13u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4600 0 1 {name=l171 lab=top}
 C {lab_pin.sym} 20 4660 0 1 {name=l172 lab=vss}
 C {lab_pin.sym} -20 4630 0 0 {name=l173 lab=x1}
 C {lab_pin.sym} 20 4630 0 1 {name=l174 lab=vss}
-T {class A driver, 0.4 to 0.7 mA} 120 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4630 0 0 {name=MNO2 l=0.13u w=136u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {class A driver, 0.3 to 0.7 mA, narrow to lift x1} 120 4610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4630 0 0 {name=MNO2 l=0.13u w=176u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4600 0 1 {name=l175 lab=bot}
 C {lab_pin.sym} 620 4660 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 580 4630 0 0 {name=l177 lab=x2}
 C {lab_pin.sym} 620 4630 0 1 {name=l178 lab=vss}
-T {class A driver, 2.3 to 2.7 mA} 720 4610 0 0 0.2 0.2 {}
+T {class A driver, 2.1 to 2.6 mA, wide to lower x2} 720 4610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4630 0 0 {name=MPO1 l=0.2u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 4600 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1220 4660 0 1 {name=l180 lab=top}
