@@ -132,7 +132,7 @@ C {lab_pin.sym} 20 1640 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 20 1700 0 1 {name=l74 lab=mo}
 C {lab_pin.sym} -20 1670 0 0 {name=l75 lab=pbo}
 C {lab_pin.sym} 20 1670 0 1 {name=l76 lab=vdd}
-T {one 32nd of an output source} 120 1650 0 0 0.2 0.2 {}
+T {one 39th of the top source} 120 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1670 0 0 {name=MPOC l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1640 0 1 {name=l77 lab=mo}
 C {lab_pin.sym} 620 1700 0 1 {name=l78 lab=pbo}
@@ -287,30 +287,30 @@ C {lab_pin.sym} 1800 4080 0 1 {name=l169 lab=topfb}
 C {lab_pin.sym} 1800 4140 0 1 {name=l170 lab=sb}
 T {20 kohm from the top ladder end} 1920 4090 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 0 4480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4630 0 0 {name=MNO1 l=0.13u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4630 0 0 {name=MNO1 l=0.13u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4600 0 1 {name=l171 lab=top}
 C {lab_pin.sym} 20 4660 0 1 {name=l172 lab=vss}
 C {lab_pin.sym} -20 4630 0 0 {name=l173 lab=x1}
 C {lab_pin.sym} 20 4630 0 1 {name=l174 lab=vss}
-T {class A driver, 0.3 to 0.7 mA, narrow to lift x1} 120 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4630 0 0 {name=MNO2 l=0.13u w=176u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {class A driver, 0.55 to 0.95 mA} 120 4610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4630 0 0 {name=MNO2 l=0.13u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4600 0 1 {name=l175 lab=bot}
 C {lab_pin.sym} 620 4660 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 580 4630 0 0 {name=l177 lab=x2}
 C {lab_pin.sym} 620 4630 0 1 {name=l178 lab=vss}
-T {class A driver, 2.1 to 2.6 mA, wide to lower x2} 720 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4630 0 0 {name=MPO1 l=0.2u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {class A driver, 1.8 to 2.4 mA} 720 4610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4630 0 0 {name=MPO1 l=0.2u w=288u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 4600 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1220 4660 0 1 {name=l180 lab=top}
 C {lab_pin.sym} 1180 4630 0 0 {name=l181 lab=pbo}
 C {lab_pin.sym} 1220 4630 0 1 {name=l182 lab=vdd}
-T {1.4 mA source, 1.4 times the largest ladder current} 1320 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4630 0 0 {name=MPO2 l=0.2u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.7 mA source, carries the ladder current too} 1320 4610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4630 0 0 {name=MPO2 l=0.2u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 4600 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 1820 4660 0 1 {name=l184 lab=bot}
 C {lab_pin.sym} 1780 4630 0 0 {name=l185 lab=pbo}
 C {lab_pin.sym} 1820 4630 0 1 {name=l186 lab=vdd}
-T {1.4 mA source, 1.4 times the largest ladder current} 1920 4610 0 0 0.2 0.2 {}
+T {1.25 mA source, the ladder current also pulls bot up} 1920 4610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 4850 0 0 {name=CC1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4820 0 1 {name=l187 lab=x1}
 C {lab_pin.sym} 0 4880 0 1 {name=l188 lab=top}
