@@ -34,7 +34,7 @@ sim: netlists
 	$(SIGNOFF) sim signoff/quantizer.toml $(BENCH) --corner $(CORNER)
 
 # gate on-resistance against tap voltage and the tap filter's roots, three corners
-refnet-gate: build/netlists/refnet.spice build/netlists/comparator.spice build/netlists/clkbuf.spice
+refnet-gate: build/layout/refnet.mag build/netlists/refnet.spice build/netlists/comparator.spice build/netlists/clkbuf.spice
 	$(SIGNOFF) sim blocks/refnet.toml refnet_ron refnet_filter --corner tt,ss_cold,ff_hot -j 2
 
 test:

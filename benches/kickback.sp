@@ -7,7 +7,7 @@ vinp inp_src 0 pulse(0.55 0.85 0.85n 30p 30p 970p 2n)
 vinn inn_src 0 pulse(0.85 0.55 0.85n 30p 30p 970p 2n)
 
 .option method=gear reltol=1e-4
-.save v(clkd) v(vinp) v(vinn) v(xdut.top) v(xdut.bot) v(xdut.rp1) v(xdut.rp2) v(xdut.rp3) v(xdut.rp4) v(xdut.rp5) v(xdut.rp6) v(xdut.rp7) v(xdut.rp8) v(xdut.rp9) v(xdut.rp10) v(xdut.rp11) v(xdut.rp12) v(xdut.rp13) v(xdut.rp14) v(xdut.rp15) v(xdut.rn1) v(xdut.rn2) v(xdut.rn3) v(xdut.rn4) v(xdut.rn5) v(xdut.rn6) v(xdut.rn7) v(xdut.rn8) v(xdut.rn9) v(xdut.rn10) v(xdut.rn11) v(xdut.rn12) v(xdut.rn13) v(xdut.rn14) v(xdut.rn15)
+.save v(clkd) v(xdut.clkc) v(vinp) v(vinn) v(xdut.top) v(xdut.bot) v(xdut.rp1) v(xdut.rp2) v(xdut.rp3) v(xdut.rp4) v(xdut.rp5) v(xdut.rp6) v(xdut.rp7) v(xdut.rp8) v(xdut.rp9) v(xdut.rp10) v(xdut.rp11) v(xdut.rp12) v(xdut.rp13) v(xdut.rp14) v(xdut.rp15) v(xdut.rn1) v(xdut.rn2) v(xdut.rn3) v(xdut.rn4) v(xdut.rn5) v(xdut.rn6) v(xdut.rn7) v(xdut.rn8) v(xdut.rn9) v(xdut.rn10) v(xdut.rn11) v(xdut.rn12) v(xdut.rn13) v(xdut.rn14) v(xdut.rn15)
 
 .control
 set num_threads=1
@@ -59,6 +59,7 @@ wrdata held.txt vinp vinn top bot rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 
 alter @vclk[pulse] = [ 0 $&supply 0.2n 30p 30p 470p 1n ]
 tran 5p 30n
 let clkd = v(clkd)
+let clkc = v(xdut.clkc)
 let vinp = v(vinp)
 let vinn = v(vinn)
 let top = v(xdut.top)
@@ -93,7 +94,7 @@ let rn12 = v(xdut.rn12)
 let rn13 = v(xdut.rn13)
 let rn14 = v(xdut.rn14)
 let rn15 = v(xdut.rn15)
-linearize clkd vinp vinn top bot rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15
-wrdata clocked.txt clkd vinp vinn top bot rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15
+linearize clkd clkc vinp vinn top bot rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15
+wrdata clocked.txt clkd clkc vinp vinn top bot rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15
 .endc
 .end

@@ -17,7 +17,7 @@ xdut vdd 0 top bot t8 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp
 * Low at the operating point, then one rising edge, after which it stays high.
 vclk clksrc 0 pwl(0 0 0.1n 0 0.13n {vdd})
 xrclk clksrc clk 0 rsil w=2u l=13.07u
-xbuf vdd 0 clk clkd clkbuf
+xbuf vdd 0 clk clkd clkc clkbuf
 
 * INPUTS
 * Half an LSB apart, so that every comparator decides once the clock is high.
@@ -29,21 +29,54 @@ xcinp vinp 0 cparasitic c=100f
 xcinn vinn 0 cparasitic c=100f
 
 * COMPARATORS
-xc1 vdd 0 clkd vinp vinn rp1 rn1 q1 comparator
-xc2 vdd 0 clkd vinp vinn rp2 rn2 q2 comparator
-xc3 vdd 0 clkd vinp vinn rp3 rn3 q3 comparator
-xc4 vdd 0 clkd vinp vinn rp4 rn4 q4 comparator
-xc5 vdd 0 clkd vinp vinn rp5 rn5 q5 comparator
-xc6 vdd 0 clkd vinp vinn rp6 rn6 q6 comparator
-xc7 vdd 0 clkd vinp vinn rp7 rn7 q7 comparator
-xc8 vdd 0 clkd vinp vinn rp8 rn8 q8 comparator
-xc9 vdd 0 clkd vinp vinn rp9 rn9 q9 comparator
-xc10 vdd 0 clkd vinp vinn rp10 rn10 q10 comparator
-xc11 vdd 0 clkd vinp vinn rp11 rn11 q11 comparator
-xc12 vdd 0 clkd vinp vinn rp12 rn12 q12 comparator
-xc13 vdd 0 clkd vinp vinn rp13 rn13 q13 comparator
-xc14 vdd 0 clkd vinp vinn rp14 rn14 q14 comparator
-xc15 vdd 0 clkd vinp vinn rp15 rn15 q15 comparator
+xc1 vdd 0 clkd clkc vinp vinn rp1 rn1 q1 comparator
+xc2 vdd 0 clkd clkc vinp vinn rp2 rn2 q2 comparator
+xc3 vdd 0 clkd clkc vinp vinn rp3 rn3 q3 comparator
+xc4 vdd 0 clkd clkc vinp vinn rp4 rn4 q4 comparator
+xc5 vdd 0 clkd clkc vinp vinn rp5 rn5 q5 comparator
+xc6 vdd 0 clkd clkc vinp vinn rp6 rn6 q6 comparator
+xc7 vdd 0 clkd clkc vinp vinn rp7 rn7 q7 comparator
+xc8 vdd 0 clkd clkc vinp vinn rp8 rn8 q8 comparator
+xc9 vdd 0 clkd clkc vinp vinn rp9 rn9 q9 comparator
+xc10 vdd 0 clkd clkc vinp vinn rp10 rn10 q10 comparator
+xc11 vdd 0 clkd clkc vinp vinn rp11 rn11 q11 comparator
+xc12 vdd 0 clkd clkc vinp vinn rp12 rn12 q12 comparator
+xc13 vdd 0 clkd clkc vinp vinn rp13 rn13 q13 comparator
+xc14 vdd 0 clkd clkc vinp vinn rp14 rn14 q14 comparator
+xc15 vdd 0 clkd clkc vinp vinn rp15 rn15 q15 comparator
+
+* ROUTES
+* About 150 um of wire from the gate array to each comparator, outside refnet.
+xwrp1 rp1 0 cparasitic c=20f
+xwrn1 rn1 0 cparasitic c=20f
+xwrp2 rp2 0 cparasitic c=20f
+xwrn2 rn2 0 cparasitic c=20f
+xwrp3 rp3 0 cparasitic c=20f
+xwrn3 rn3 0 cparasitic c=20f
+xwrp4 rp4 0 cparasitic c=20f
+xwrn4 rn4 0 cparasitic c=20f
+xwrp5 rp5 0 cparasitic c=20f
+xwrn5 rn5 0 cparasitic c=20f
+xwrp6 rp6 0 cparasitic c=20f
+xwrn6 rn6 0 cparasitic c=20f
+xwrp7 rp7 0 cparasitic c=20f
+xwrn7 rn7 0 cparasitic c=20f
+xwrp8 rp8 0 cparasitic c=20f
+xwrn8 rn8 0 cparasitic c=20f
+xwrp9 rp9 0 cparasitic c=20f
+xwrn9 rn9 0 cparasitic c=20f
+xwrp10 rp10 0 cparasitic c=20f
+xwrn10 rn10 0 cparasitic c=20f
+xwrp11 rp11 0 cparasitic c=20f
+xwrn11 rn11 0 cparasitic c=20f
+xwrp12 rp12 0 cparasitic c=20f
+xwrn12 rn12 0 cparasitic c=20f
+xwrp13 rp13 0 cparasitic c=20f
+xwrn13 rn13 0 cparasitic c=20f
+xwrp14 rp14 0 cparasitic c=20f
+xwrn14 rn14 0 cparasitic c=20f
+xwrp15 rp15 0 cparasitic c=20f
+xwrn15 rn15 0 cparasitic c=20f
 xl1 qb1 q1 vdd 0 sg13g2_inv_1
 xl2 qb2 q2 vdd 0 sg13g2_inv_1
 xl3 qb3 q3 vdd 0 sg13g2_inv_1

@@ -19,7 +19,7 @@ xcinp vinp 0 cparasitic c=100f
 xcinn vinn 0 cparasitic c=100f
 vclk clksrc 0 0
 rclk clksrc clk 50
-xclk vdd 0 clk clkd clkbuf
+xclk vdd 0 clk clkd clkc clkbuf
 
 * BUFFER, LADDER AND COMPARATORS
 vbuf vdd vddbuf 0
@@ -28,21 +28,54 @@ xnet vdd 0 top bot t8 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp
 + rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 refnet
 xcwtop top 0 cparasitic c=20f
 xcwbot bot 0 cparasitic c=20f
-xcmp1 vdd 0 clkd vinp vinn rp1 rn1 q1 comparator
-xcmp2 vdd 0 clkd vinp vinn rp2 rn2 q2 comparator
-xcmp3 vdd 0 clkd vinp vinn rp3 rn3 q3 comparator
-xcmp4 vdd 0 clkd vinp vinn rp4 rn4 q4 comparator
-xcmp5 vdd 0 clkd vinp vinn rp5 rn5 q5 comparator
-xcmp6 vdd 0 clkd vinp vinn rp6 rn6 q6 comparator
-xcmp7 vdd 0 clkd vinp vinn rp7 rn7 q7 comparator
-xcmp8 vdd 0 clkd vinp vinn rp8 rn8 q8 comparator
-xcmp9 vdd 0 clkd vinp vinn rp9 rn9 q9 comparator
-xcmp10 vdd 0 clkd vinp vinn rp10 rn10 q10 comparator
-xcmp11 vdd 0 clkd vinp vinn rp11 rn11 q11 comparator
-xcmp12 vdd 0 clkd vinp vinn rp12 rn12 q12 comparator
-xcmp13 vdd 0 clkd vinp vinn rp13 rn13 q13 comparator
-xcmp14 vdd 0 clkd vinp vinn rp14 rn14 q14 comparator
-xcmp15 vdd 0 clkd vinp vinn rp15 rn15 q15 comparator
+xcmp1 vdd 0 clkd clkc vinp vinn rp1 rn1 q1 comparator
+xcmp2 vdd 0 clkd clkc vinp vinn rp2 rn2 q2 comparator
+xcmp3 vdd 0 clkd clkc vinp vinn rp3 rn3 q3 comparator
+xcmp4 vdd 0 clkd clkc vinp vinn rp4 rn4 q4 comparator
+xcmp5 vdd 0 clkd clkc vinp vinn rp5 rn5 q5 comparator
+xcmp6 vdd 0 clkd clkc vinp vinn rp6 rn6 q6 comparator
+xcmp7 vdd 0 clkd clkc vinp vinn rp7 rn7 q7 comparator
+xcmp8 vdd 0 clkd clkc vinp vinn rp8 rn8 q8 comparator
+xcmp9 vdd 0 clkd clkc vinp vinn rp9 rn9 q9 comparator
+xcmp10 vdd 0 clkd clkc vinp vinn rp10 rn10 q10 comparator
+xcmp11 vdd 0 clkd clkc vinp vinn rp11 rn11 q11 comparator
+xcmp12 vdd 0 clkd clkc vinp vinn rp12 rn12 q12 comparator
+xcmp13 vdd 0 clkd clkc vinp vinn rp13 rn13 q13 comparator
+xcmp14 vdd 0 clkd clkc vinp vinn rp14 rn14 q14 comparator
+xcmp15 vdd 0 clkd clkc vinp vinn rp15 rn15 q15 comparator
+
+* ROUTES
+* About 150 um of wire from the gate array to each comparator, outside refnet.
+xwrp1 rp1 0 cparasitic c=20f
+xwrn1 rn1 0 cparasitic c=20f
+xwrp2 rp2 0 cparasitic c=20f
+xwrn2 rn2 0 cparasitic c=20f
+xwrp3 rp3 0 cparasitic c=20f
+xwrn3 rn3 0 cparasitic c=20f
+xwrp4 rp4 0 cparasitic c=20f
+xwrn4 rn4 0 cparasitic c=20f
+xwrp5 rp5 0 cparasitic c=20f
+xwrn5 rn5 0 cparasitic c=20f
+xwrp6 rp6 0 cparasitic c=20f
+xwrn6 rn6 0 cparasitic c=20f
+xwrp7 rp7 0 cparasitic c=20f
+xwrn7 rn7 0 cparasitic c=20f
+xwrp8 rp8 0 cparasitic c=20f
+xwrn8 rn8 0 cparasitic c=20f
+xwrp9 rp9 0 cparasitic c=20f
+xwrn9 rn9 0 cparasitic c=20f
+xwrp10 rp10 0 cparasitic c=20f
+xwrn10 rn10 0 cparasitic c=20f
+xwrp11 rp11 0 cparasitic c=20f
+xwrn11 rn11 0 cparasitic c=20f
+xwrp12 rp12 0 cparasitic c=20f
+xwrn12 rn12 0 cparasitic c=20f
+xwrp13 rp13 0 cparasitic c=20f
+xwrn13 rn13 0 cparasitic c=20f
+xwrp14 rp14 0 cparasitic c=20f
+xwrn14 rn14 0 cparasitic c=20f
+xwrp15 rp15 0 cparasitic c=20f
+xwrn15 rn15 0 cparasitic c=20f
 xload1 y1 q1 vdd 0 sg13g2_inv_1
 xload2 y2 q2 vdd 0 sg13g2_inv_1
 xload3 y3 q3 vdd 0 sg13g2_inv_1

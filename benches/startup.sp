@@ -51,6 +51,7 @@ xload15 y15 q15 vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 
 * SHORT RAMP
 * reset clears the save list, so it is set after each one

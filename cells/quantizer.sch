@@ -248,3 +248,94 @@ C {sg13g2_pr/cap_cpara.sym} 100 1200 0 0 {name=Cwinn model=cparasitic C=40f spic
 C {lab_pin.sym} 100 1170 0 0 {name=l200 lab=vinn}
 C {lab_pin.sym} 100 1230 0 0 {name=l201 lab=vss}
 T {input run along fifteen comparators, 300 um} 160 1190 0 0 0.2 0.2 {}
+T {ROUTES FROM THE GATE ARRAY, about 150 um each} -100 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -100 1400 0 0 {name=Cwrp1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -100 1370 0 0 {name=lwrp1 lab=rp1}
+C {lab_pin.sym} -100 1430 0 0 {name=lwrp1g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 20 1400 0 0 {name=Cwrp2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=lwrp2 lab=rp2}
+C {lab_pin.sym} 20 1430 0 0 {name=lwrp2g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 140 1400 0 0 {name=Cwrp3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 140 1370 0 0 {name=lwrp3 lab=rp3}
+C {lab_pin.sym} 140 1430 0 0 {name=lwrp3g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1400 0 0 {name=Cwrp4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 260 1370 0 0 {name=lwrp4 lab=rp4}
+C {lab_pin.sym} 260 1430 0 0 {name=lwrp4g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 380 1400 0 0 {name=Cwrp5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 380 1370 0 0 {name=lwrp5 lab=rp5}
+C {lab_pin.sym} 380 1430 0 0 {name=lwrp5g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 1400 0 0 {name=Cwrp6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 1370 0 0 {name=lwrp6 lab=rp6}
+C {lab_pin.sym} 500 1430 0 0 {name=lwrp6g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 620 1400 0 0 {name=Cwrp7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=lwrp7 lab=rp7}
+C {lab_pin.sym} 620 1430 0 0 {name=lwrp7g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 740 1400 0 0 {name=Cwrp8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 740 1370 0 0 {name=lwrp8 lab=rp8}
+C {lab_pin.sym} 740 1430 0 0 {name=lwrp8g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 1400 0 0 {name=Cwrp9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 860 1370 0 0 {name=lwrp9 lab=rp9}
+C {lab_pin.sym} 860 1430 0 0 {name=lwrp9g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 1400 0 0 {name=Cwrp10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 980 1370 0 0 {name=lwrp10 lab=rp10}
+C {lab_pin.sym} 980 1430 0 0 {name=lwrp10g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 1400 0 0 {name=Cwrp11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 1370 0 0 {name=lwrp11 lab=rp11}
+C {lab_pin.sym} 1100 1430 0 0 {name=lwrp11g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1220 1400 0 0 {name=Cwrp12 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=lwrp12 lab=rp12}
+C {lab_pin.sym} 1220 1430 0 0 {name=lwrp12g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 1400 0 0 {name=Cwrp13 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1340 1370 0 0 {name=lwrp13 lab=rp13}
+C {lab_pin.sym} 1340 1430 0 0 {name=lwrp13g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1460 1400 0 0 {name=Cwrp14 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1460 1370 0 0 {name=lwrp14 lab=rp14}
+C {lab_pin.sym} 1460 1430 0 0 {name=lwrp14g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1580 1400 0 0 {name=Cwrp15 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1580 1370 0 0 {name=lwrp15 lab=rp15}
+C {lab_pin.sym} 1580 1430 0 0 {name=lwrp15g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 1540 0 0 {name=Cwrn1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -100 1510 0 0 {name=lwrn1 lab=rn1}
+C {lab_pin.sym} -100 1570 0 0 {name=lwrn1g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 20 1540 0 0 {name=Cwrn2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 0 {name=lwrn2 lab=rn2}
+C {lab_pin.sym} 20 1570 0 0 {name=lwrn2g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 140 1540 0 0 {name=Cwrn3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 140 1510 0 0 {name=lwrn3 lab=rn3}
+C {lab_pin.sym} 140 1570 0 0 {name=lwrn3g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1540 0 0 {name=Cwrn4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 260 1510 0 0 {name=lwrn4 lab=rn4}
+C {lab_pin.sym} 260 1570 0 0 {name=lwrn4g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 380 1540 0 0 {name=Cwrn5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 380 1510 0 0 {name=lwrn5 lab=rn5}
+C {lab_pin.sym} 380 1570 0 0 {name=lwrn5g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 1540 0 0 {name=Cwrn6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 1510 0 0 {name=lwrn6 lab=rn6}
+C {lab_pin.sym} 500 1570 0 0 {name=lwrn6g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 620 1540 0 0 {name=Cwrn7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 620 1510 0 0 {name=lwrn7 lab=rn7}
+C {lab_pin.sym} 620 1570 0 0 {name=lwrn7g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 740 1540 0 0 {name=Cwrn8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 740 1510 0 0 {name=lwrn8 lab=rn8}
+C {lab_pin.sym} 740 1570 0 0 {name=lwrn8g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 1540 0 0 {name=Cwrn9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 860 1510 0 0 {name=lwrn9 lab=rn9}
+C {lab_pin.sym} 860 1570 0 0 {name=lwrn9g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 1540 0 0 {name=Cwrn10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 980 1510 0 0 {name=lwrn10 lab=rn10}
+C {lab_pin.sym} 980 1570 0 0 {name=lwrn10g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 1540 0 0 {name=Cwrn11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 1510 0 0 {name=lwrn11 lab=rn11}
+C {lab_pin.sym} 1100 1570 0 0 {name=lwrn11g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1220 1540 0 0 {name=Cwrn12 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1220 1510 0 0 {name=lwrn12 lab=rn12}
+C {lab_pin.sym} 1220 1570 0 0 {name=lwrn12g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 1540 0 0 {name=Cwrn13 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1340 1510 0 0 {name=lwrn13 lab=rn13}
+C {lab_pin.sym} 1340 1570 0 0 {name=lwrn13g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1460 1540 0 0 {name=Cwrn14 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1460 1510 0 0 {name=lwrn14 lab=rn14}
+C {lab_pin.sym} 1460 1570 0 0 {name=lwrn14g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1580 1540 0 0 {name=Cwrn15 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1580 1510 0 0 {name=lwrn15 lab=rn15}
+C {lab_pin.sym} 1580 1570 0 0 {name=lwrn15g lab=vss}

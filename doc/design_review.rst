@@ -5,11 +5,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
 only the specification and the plan. Each entry below is a case they worked through that broke
 the plan, with its severity, the fix that went into the plan and the test or run that now covers
 it. R1 to R10 come from the first review. S1 to S3 come from a second reading of the plan and the
-specification, made without simulation, and were each checked against the circuit with the
-shortest run that could show them.
+specification, made without simulation. R11 to R22, in the second table, come from reading the
+first circuit's waveforms and from one reviewer's reading of the rewritten comparator plan.
 
-The status column gives what the schematic shows now. The figures behind it are in the README's
-results table and in doc/refnet.rst, each with the run that made it.
+The status column gives what the circuit shows at the commit that carries this file: the
+schematics of refbuf, comparator and clkbuf, with refnet as its extracted layout. The figures
+come from the signoff run named in the README's results table, from the block testbenches in
+doc/comparator.rst and doc/refbuf.rst, and from the runs in doc/refnet.rst and doc/runs.rst.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +30,8 @@ results table and in doc/refnet.rst, each with the run that made it.
      - Folded-cascode first stage of at least 46 dB, feedback resistors taken at the ladder ends,
        output stage at 1.6 mA a side.
      - stability bench prints the DC loop gain; ref_span at every corner
-     - STATUS_R1
+     - Met. DC loop gain 54.6 dB at tt (stability), ref_span 320.03 to 320.17 mV at the three
+       corners (kickback), first stage 49.8 to 53.7 dB (doc/refbuf.rst).
    * - R2
      - Thirty reference inputs take 0.6 to 1.2 pC of channel charge each half period, so without
        compensation the taps step by 120 to 300 mV in common mode and are still 15 to 75 mV off
@@ -38,7 +41,9 @@ results table and in doc/refnet.rst, each with the run that made it.
        channel forms as the reference device's vanishes. Long input devices.
      - kickback bench prints the reference-minus-input common mode at the edge for each
        comparator; the ramp's threshold error per comparator
-     - STATUS_R2
+     - Partly met. The dummies gave way to compensation on clkc (R11). The common-mode
+       difference at the edge is 2.4, 2.7 and 8.4 mV at tt, ss_cold and ff_hot against the
+       project row of 4 mV, so ff_hot is open.
    * - R3
      - The residual budget assumed one tap and a 50 mV kick. The outer taps exchange two to three
        times the charge of the inner ones and excite the ladder's antisymmetric mode, leaving
@@ -47,7 +52,8 @@ results table and in doc/refnet.rst, each with the run that made it.
      - The dummies of R2 follow the gate voltage, so they also cancel the level-dependent part.
        The budget is worked with every input firing.
      - kickback_residual for each comparator
-     - STATUS_R3
+     - Partly met. Residual 2.1 mV at tt and 1.5 mV at ff_hot, but 4.6 mV at ss_cold
+       (comparator 13), against 4 mV.
    * - R4
      - At ss_cold the gates of the lowest taps have 0.52 V (NMOS) and 0.56 V (PMOS) of gate drive
        against thresholds of 0.55 to 0.60 V, so their on-resistance may reach kilohms and the
@@ -58,7 +64,10 @@ results table and in doc/refnet.rst, each with the run that made it.
        1.45 V (a gateboost block).
      - make refnet-gate: on-resistance against tap voltage at tt, ss_cold and ff_hot;
        kickback_residual at ss_cold
-     - STATUS_R4
+     - Open. The wider gate (NMOS 10.2 um, PMOS 20.4 um) holds the gate ratio rows of
+       signoff/refnet.toml on the extracted layout, but with the redesigned comparator the slow
+       root at ss_cold is 157.7 ps at tap 4 with the clock low (doc/refnet.rst). Gateboost is
+       not built.
    * - R5
      - The offset budget was worked at comparator 8, where the pairs are balanced. At comparator
        1 the pairs are 280 mV apart and sigma comes to 3.6 to 4.3 mV, so a 30-sample estimate
@@ -67,7 +76,9 @@ results table and in doc/refnet.rst, each with the run that made it.
      - Input and reference devices near 12 um2 with L of 0.5 to 1 um, sized at comparator 1; the
        larger C2 carried into the filter.
      - offset bench at comparator 1, comparator 8 printed beside it
-     - STATUS_R5
+     - Open. The devices are 12 um2 at L = 0.5 um, but offset sigma is 8.5 mV at comparator 1
+       and 4.4 mV at comparator 8 (30 samples, tt), because the latch and the kick timing add
+       to the four devices (R15).
    * - R6
      - The outer thresholds move 0.8 to 1.2 mV per mV of difference between the ladder and input
        common modes, and the ref_cm row allows 10 mV.
@@ -76,7 +87,7 @@ results table and in doc/refnet.rst, each with the run that made it.
        ladder common mode is held within 2 mV of the input's.
      - ref_cm at every corner; thresholds 1 and 15 with the input common mode moved 5 mV each
        way (not run yet)
-     - STATUS_R6
+     - RUN_R6
    * - R7
      - At power-up both ladder ends start at 0 V, where the input pair is nearly off. A
        common-mode loop acting on the tail or the sinks never leaves that state.
@@ -85,7 +96,8 @@ results table and in doc/refnet.rst, each with the run that made it.
        aid pulls the first-stage outputs until tap 8 passes 0.4 V.
      - startup bench from a 0 V ladder with 100 ns and 10 us supply ramps, clock held, then 50
        clocked periods
-     - STATUS_R7
+     - Met. Start-up settles in 14 to 26 ns (100 ns ramp) and 854 to 887 ns (10 us ramp) at the
+       three corners and the four crossings (doc/refbuf.rst).
    * - R8
      - A start-up run with the clock running costs 25 to 110 minutes a corner, and the ramp with
        fifteen flip-flop loads 15 to 25 minutes.
@@ -93,7 +105,7 @@ results table and in doc/refnet.rst, each with the run that made it.
      - The supply ramps with the clock held; the whole-converter outputs drive a kit inverter of
        the register's input capacitance.
      - each whole-converter bench timed once at tt (README)
-     - STATUS_R8
+     - Done. Each whole-converter bench was timed at tt (README, Run times).
    * - R9
      - C2 left out the gate's own capacitance (40 to 55 fF), and the approximate pole formula
        gave 122 ps where the exact root is 79 ps.
@@ -101,14 +113,17 @@ results table and in doc/refnet.rst, each with the run that made it.
      - C1 and C2 include the gate's channel, overlap, junction and well capacitance, and the
        window comes from the exact slow root.
      - make refnet-gate: .ac of one tap with its comparator at taps 1, 4, 8 and 15
-     - STATUS_R9
+     - Met. C1 and C2 come from the .ac of one tap with its comparator at taps 1, 4, 8 and 15,
+       including the gate capacitance, on the extracted refnet (doc/refnet.rst).
    * - R10
      - A class-A sink of 1.3 mA keeps only 0.28 to 0.5 mA in hand at the largest ladder current,
        against kick peaks of 0.6 to 1.6 mA.
      - moderate
      - Output stage at 1.6 mA a side, with the kicks cut by the dummies.
      - ref_span and kickback once at ss with best-case passives at 0 C
-     - STATUS_R10
+     - Met for the span. Output sources of 1.7 mA (top) and 1.25 mA (bottom) leave 0.56 mA
+       spare at the largest ladder current, and ref_span is 319.74 mV at ss_bcs_cold
+       (doc/refbuf.rst). Kickback at ss_bcs_cold was not run.
    * - S1
      - A comparator that decides late still shows a correct thermometer to a bench that reads its
        latch during reset, while the encoder's register, which captures on the falling edge with
@@ -118,7 +133,9 @@ results table and in doc/refnet.rst, each with the run that made it.
        corner) before the falling clock edge. The encoder's flow constrains the thermometer to
        arrive 350 ps after the rising edge.
      - ramp and sine at every corner; logic_slack once the encoder exists
-     - STATUS_S1
+     - Done for the benches. The ramp and sine read each word 190 ps before the falling edge.
+       The encoder and its flow are not built, so the 350 ps arrival constraint is not in place
+       yet.
    * - S2
      - The power row comes from a bench without the encoder, so a converter at 13.5 mW would pass
        while the whole quantizer draws about 14.5 mW.
@@ -126,7 +143,8 @@ results table and in doc/refnet.rst, each with the run that made it.
      - sine.power_mw adds the encoder's power to the measured figure: its 1.0 mW budget until the
        routed encoder's own figure at typical replaces it.
      - power row at tt
-     - STATUS_S2
+     - Done. sine.power_mw adds the encoder budget of 1.0 mW until the routed encoder replaces
+       it.
    * - S3
      - Fifteen signal-input devices per side kick 300 to 600 fC through 50 ohm at the evaluating
        edge, so the signal inputs dip while the comparators integrate, and a common-mode
@@ -137,4 +155,134 @@ results table and in doc/refnet.rst, each with the run that made it.
        The kickback bench prints the common-mode difference averaged over the integration phase
        as well as at the edge.
      - kickback bench, cm_diff_mv and cm_diff_integration_mv for each comparator
-     - STATUS_S3
+     - Done. All four inputs carry compensation, counted in the clock power, and the kickback
+       bench prints the common-mode difference over the integration phase (10.7, 5.4 and 22.2
+       mV at tt, ss_cold and ff_hot, open against its row).
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms at tt, and a few netlist edits were simulated
+outside the project with the kickback and ramp benches. One reviewer then read the rewritten
+comparator section of the plan against the specification by hand calculation (R18 to R22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R11
+     - The dummies, with source and drain on the comparator clock, put 150 to 280 mV of clock
+       onto all four gates while the comparator integrates, through different networks on the
+       reference and signal sides. Thresholds sat at 0.66 to 0.75 of ideal (2.35 LSB at
+       comparators 1 and 15).
+     - serious
+     - Compensation devices of the input device's type and length on each gate, driven from a
+       clock branch of their own (clkc).
+     - threshold_error at every corner; cm_diff_integration_mv in the kickback bench; net charge
+       per edge in the comparator kick bench
+     - Partly met. Threshold error 0.65, 0.35 and 0.55 LSB at tt, ss_cold and ff_hot, from 2.15
+       to 3.25 LSB. The worst compensated-to-uncompensated charge ratio is 0.12 to 0.18
+       (comparator_kick), not a thirtieth.
+   * - R12
+     - The tail floated through reset and crept from 0 to 0.45 V by subthreshold conduction, so
+       the reference devices' channels kept changing until the next edge (residual 19 mV at tt).
+     - serious
+     - Every internal node is set during reset, the tail high.
+     - kickback_residual at every corner, each comparator printed
+     - Met. The tail, the drains and the outputs are precharged to vdd while the clock is low.
+       Residual 2.1, 4.6 and 1.5 mV at tt, ss_cold and ff_hot.
+   * - R13
+     - Without the dummies each edge sends 1.5 to 2 pC of net charge into the ladder, which the
+       buffer cannot return in half a period (residual 26 mV).
+     - serious
+     - Charge balance within each edge at every input.
+     - comparator kick bench at the levels of comparators 1, 8 and 15 at three corners;
+       kickback_residual, ref_cm
+     - Partly met. Every input carries compensation, ref_cm stays at 698.2 to 700.8 mV, but the
+       balance is 0.12 to 0.18 of the uncompensated charge (R19).
+   * - R14
+     - The dummies loaded the clock spine, so clkd rose in about 150 ps, and the clock took about
+       7.5 mW of the 19.1 mW total.
+     - serious
+     - Compensation on its own branch, both branches sized for their loads.
+     - power at tt; clkd and clkc edge times in the kickback bench
+     - Open. clkd rises in 44 ps and falls in 38 ps at tt, clkc in 96 and 68 ps, but the clock
+       buffer takes 11.1 mW at tt (comparator_clock) and the total is 24.8 mW (sine).
+   * - R15
+     - With a stiff tail comparator 1 integrates at about 0.5 V of overdrive with a gain near
+       1.3, so the latch offset reaches the input almost whole (sigma 5.2 mV).
+     - serious
+     - Integration gain of at least 3 or a larger latch.
+     - offset_sigma at comparator 1, comparator 8 beside it; integration gain in a comparator
+       block bench
+     - Open. Offset sigma 8.5 mV at comparator 1. The integration gain is not measured yet.
+   * - R16
+     - At ss_cold a 1 mV overdrive did not decide within the clock's high phase, and at ff_hot
+       the ramp showed 21 non-monotone words and the sine 58.
+     - serious
+     - Decision valid 310 ps after the rising edge for 4 mV at every corner; the ff_hot fault
+       found at its cause.
+     - comparator decision bench at three corners; monotone, sine_function, sine_monotone
+     - Open. A 4 mV decision takes 402 ps at tt and 441 ps at ff_hot, and at ss_cold the
+       falling decision does not come within 2 ns (comparator_decision). The sine at tt shows
+       12 codes and 54 non-monotone words, because late decisions are read at the capture
+       instant. At ff_hot the ramp has 9 non-monotone words and the sine 16 codes with 6.
+   * - R17
+     - The gate could not hold the 150 ps root at ss_cold (185 to 208 ps) and R2 at five times
+       R1 at tt at once.
+     - moderate
+     - Ratio rules of three times R1 at tt and twice at every corner, in favour of the root.
+     - make refnet-gate at three corners; gate_ratio rows of signoff/refnet.toml
+     - Open. The ratio rules hold (3.16 at tt and 2.10 at ff_hot on the extracted refnet,
+       at least 2.36 at the crossings), but with the redesigned comparator the ss_cold root is
+       157.7 ps at tap 4, so both cannot hold and gateboost is the plan's next step.
+   * - R18
+     - A tail that runs on after the decision pulls the input sources to ground, so each input
+       device enters triode and moves 235 fC a cycle in place of 110 fC, which puts the
+       comparators and clock near 18 mW.
+     - serious
+     - The tail stops once the latch has decided, timed from the outputs.
+     - power at tt; charge per cycle in the comparator kick bench
+     - Partly met. A NOR of the output inverters stops the tail, but only once the inputs are
+       in triode. The comparator takes 508 to 517 fC a cycle at tt.
+   * - R19
+     - Compensation to a tenth of the uncompensated charge leaves about 7 mV of threshold error
+       and 10 mV of ladder pumping, and a fixed compensation cannot follow the charge across
+       level and corner.
+     - serious
+     - A thirtieth at comparators 1, 8 and 15 at every corner, by a device of the same type and
+       length on the same gate.
+     - comparator kick bench at three levels and three corners; threshold_error
+     - Open. Balance 0.12 to 0.18 of the uncompensated charge at the three corners.
+   * - R20
+     - In triode the inputs move different charge at the two edges, which no clocked element can
+       balance at both.
+     - serious
+     - Follows from R18: in saturation both edges move the same charge.
+     - comparator kick bench, each edge separately
+     - Open, with R18.
+   * - R21
+     - A series gate in each signal input puts fifteen branches behind the 50 ohm source, for a
+       slow root of 200 to 240 ps and a gain of 0.76 to 0.85 near Nyquist, so the sine loses
+       codes 0 and 15.
+     - serious
+     - Nothing in series with the signal inputs.
+     - sine_function at every corner; .ac of the input bus at ss_cold
+     - Met. Nothing is in series with the signal inputs. The bus with its fifteen comparators
+       has a single-pole time constant of 116 ps (clock low) and 125 ps (clock high) at
+       ss_cold, and a gain of 0.93 at 484 MHz (doc/runs.rst). The missing sine codes at tt come
+       from R16, not from the bus.
+   * - R22
+     - A current-limited tail takes about 370 ps to decide 4 mV at tt and about 700 ps at ss_cold
+       with L = 1 um, past the 310 ps capture budget.
+     - serious
+     - Integration gain of 3 or a larger latch, whichever keeps the decision time; input L near
+       0.5 um.
+     - comparator decision bench at three corners, comparator 1's levels
+     - Open. The input devices are at L = 0.5 um, and the decision still takes 402 ps for 4 mV
+       at tt.

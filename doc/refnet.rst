@@ -37,23 +37,22 @@ End dummy (rsil)    W 4 um, L 13.03 um                2     Both heads on the ad
                                                             drop it.
 Tap capacitor       cap_cmim 9.9 x 9.9 um             15    148.6 fF (147.0 fF of area and 1.6 fF of
                                                             perimeter), under the 150 fF allowed.
-Gate NMOS           sg13_lv_nmos W 6 um, L 0.5 um     30    Gate on ``vdd``, bulk on ``vss``. The
-                                                            longer channel has the lower threshold,
+Gate NMOS           sg13_lv_nmos W 10.2 um, L 0.5 um, 30    Gate on ``vdd``, bulk on ``vss``. The
+                    2 fingers                               longer channel has the lower threshold,
                                                             which the body effect raises on the low
                                                             taps.
-Gate PMOS           sg13_lv_pmos W 12 um, L 0.25 um,  30    Gate on ``vss``, bulk on its tap. Short,
-                    2 fingers                               to keep its capacitance down.
-Tap wire            cparasitic 5 fF                   15    Estimate, tap to its two gates.
-Well                cparasitic 15 fF                  15    Estimate, the n-well that holds the
-                                                            tap's two PMOS.
-Comparator route    cparasitic 20 fF                  30    Estimate, about 150 um from the gate
-                                                            array to the comparator.
+Gate PMOS           sg13_lv_pmos W 20.4 um, L 0.25 um 30    Gate on ``vss``, bulk on its tap. Short,
+                    4 fingers                               to keep its capacitance down.
 =================== ================================= ===== ==========================================
 
 The ladder draws 0.78 mA at typical. Every tap, gate and capacitor is drawn alike. The layout is
 one column of 18 equal rsil stripes with a dummy at each end, the gates form one array in tap
 order, and each tap's two PMOS share one n-well tied to the tap. The MIM plates sit over the
-gates and the ladder. The three estimated loads leave the schematic once the layout is extracted.
+gates and the ladder. The benches simulate the extracted layout, so the schematic carries no
+estimated wire load. The route from the gate array to each comparator pin (about 150 um, an
+estimated 20 fF) is outside refnet and sits on the top level. The n-well's junction to the
+substrate is not in Magic's extraction rules for this kit, so the roughly 15 fF of well on each tap
+is missing from C1. It adds about 1.5 ps to R1 C1 at tap 8 and is left out.
 
 Filter
 ------
@@ -111,7 +110,7 @@ and then the widths.
 - NMOS L 0.5 um lowers the threshold against the minimum length and keeps the conductance on taps
   1 to 6.
 - PMOS L 0.25 um gives the least capacitance for its conductance.
-- W 6 um and 12 um put R2 at 5.3 R1 on tap 8 at typical.
+- W 6 um and 12 um put R2 at 5.3 R1 on tap 8 at typical, the first sizing.
 
 Outside the testbenches we swept the sizes with a lumped estimate of the tap, built from
 single-gate runs and a fixed comparator capacitance. Each point had its widths scaled to hold R2
@@ -126,7 +125,11 @@ The two rules cannot both hold with this gate. At ss_cold its R2 is 1.9 to 2.1 t
 value on taps 1 to 6 and 1.7 times on tap 8. A gate 1.7 times wider (NMOS W 10.2 um, PMOS W
 20.4 um) was run once on ``refnet_filter`` with a netlist edited outside the project. It brings the
 ss_cold slow root to 146 ps with the clock low (166 ps with it high), but leaves R2/R1 at 3.2 at
-typical and 2.1 at ff_hot.
+typical and 2.1 at ff_hot. The ratio rules were then set at three times R1 at typical and twice
+at every corner, and this wider gate is the one drawn. With the redesigned comparator, whose
+clock-low input capacitance is larger, the slow root at ss_cold is back over 150 ps on taps 1 to 8
+(157.7 ps at tap 4, Results), while the ratio at ff_hot has no room for a wider gate (2.10 at
+tap 8). Both cannot hold with this comparator, which is open in signoff/pending.
 
 Testbenches
 -----------
@@ -177,66 +180,57 @@ clock held low, and gave the .ac slow roots within 0.1 ps.
 Results
 -------
 
-Every figure below is from the schematic, with the comparator and clkbuf schematics netlisted at
-the time of the run (comparator reference device W 12 um, L 1 um, dummy W 9 um, L 1 um) and the
-5 ohm buffer stand-in.
+Every figure below comes from ``make refnet-gate`` at the commit that carries this file, on
+refnet's extracted layout (capacitance only) with the schematics of the comparator (input and
+reference devices 24/0.5 um, compensation devices 19/0.5 um on clkc) and clkbuf, 20 fF of
+estimated route on each comparator pin, and the 5 ohm buffer stand-in.
 
-Gate on-resistance R2 in ohm against tap voltage, from ``refnet_ron`` in the run given under
-Testbenches.
+Gate on-resistance R2 in ohm against tap voltage, from ``refnet_ron``.
 
 =========== ======== ======== ========
 Tap (V)     tt       ss_cold  ff_hot
 =========== ======== ======== ========
-0.54        511      1031     396
-0.56        517      1061     394
-0.58        522      1081     392
-0.60        528      1090     391
-0.62        532      1085     389
-0.64        536      1066     388
-0.66        540      1033     387
-0.68        543      987      386
-0.70        545      932      385
-0.72        546      874      384
-0.74        547      817      383
-0.76        545      764      383
-0.78        542      716      383
-0.80        537      674      382
-0.82        530      637      382
-0.84        520      603      382
-0.86        507      574      382
+0.54        304      620      234
+0.56        307      637      233
+0.58        310      648      232
+0.60        313      652      231
+0.62        316      647      230
+0.64        318      634      229
+0.66        320      612      228
+0.68        322      582      228
+0.70        323      548      227
+0.72        324      513      227
+0.74        323      479      226
+0.76        322      447      226
+0.78        320      420      226
+0.80        317      395      225
+0.82        312      373      225
+0.84        305      353      225
+0.86        298      336      225
 =========== ======== ======== ========
 
-Filter elements per tap, from ``refnet_filter`` in the same run, on the refp side of each tap.
-The refn side agrees within 0.5 ps. C1 is the clock-low value, and the transient's C1 agrees
-with it within 2%.
+Filter elements per tap, from ``refnet_filter``, on the refp side of each tap. The refn side
+agrees within 0.5 ps.
 
 ======= === ===== ==== ===== ====== ======= ======== ========= =====
 Corner  Tap R1    C1   R2    C2 low C2 high Root low Root high R2/R1
             (ohm) (fF) (ohm) (fF)   (fF)    (ps)     (ps)
 ======= === ===== ==== ===== ====== ======= ======== ========= =====
-tt      1   27.7  354  518   181    209     99       115       18.7
-tt      4   77.9  289  533   183    212     115      133       6.84
-tt      8   102.3 277  545   185    215     125      144       5.33
-tt      15  27.7  285  522   182    213     100      117       18.8
-ss_cold 1   28.5  417  1065  175    202     192      221       37.4
-ss_cold 4   80.4  306  1084  177    205     208      240       13.5
-ss_cold 8   105.5 258  932   175    204     185      215       8.83
-ss_cold 15  28.5  246  609   175    205     112      131       21.4
-ff_hot  1   29.6  320  394   185    214     79       92        13.3
-ff_hot  4   82.6  268  389   187    217     93       107       4.71
-ff_hot  8   108.3 260  385   189    220     101      116       3.55
-ff_hot  15  29.6  305  382   189    221     79       92        12.9
+tt      1   27.7  312  308   220    213     74.7     72.4      11.10
+tt      4   77.9  294  316   222    216     93.3     90.6      4.06
+tt      8   102.3 286  323   224    214     104.0    99.8      3.16
+tt      15  27.7  230  307   218    213     73.5     71.7      11.05
+ss_cold 1   28.5  294  639   213    207     142.4    138.9     22.46
+ss_cold 4   80.4  274  646   213    208     157.7    154.0     8.04
+ss_cold 8   105.5 237  548   209    202     141.1    136.6     5.20
+ss_cold 15  28.5  176  356   209    204     80.8     79.0      12.52
+ff_hot  1   29.6  303  233   225    216     60.1     57.9      7.85
+ff_hot  4   82.6  286  230   227    218     78.9     76.2      2.78
+ff_hot  8   108.3 281  227   229    215     89.6     85.0      2.10
+ff_hot  15  29.6  287  225   229    223     59.5     57.8      7.60
 ======= === ===== ==== ===== ====== ======= ======== ========= =====
 
-The same two benches ran once at three crossings, with ``--at`` on the corner named.
-
-===================================== ============== ============= ===========
-Crossing                              Worst R2 (ohm) Root low (ps) Least R2/R1
-===================================== ============== ============= ===========
-ss, 1.08 V, 95 C, worst-case passives 971            191 (tap 4)   6.33
-ff, 1.08 V, 95 C, best-case passives  566            126 (tap 8)   5.00
-ff, 1.32 V, 0 C, best-case passives   347            83 (tap 8)    3.99
-===================================== ============== ============= ===========
+The gate ratio at the crossings is in doc/runs.rst.
 
 Layout
 ------

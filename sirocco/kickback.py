@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from sirocco import supply, thermometer
+from sirocco import clock, supply, thermometer
 from sirocco.waves import MeasurementError, emit, read_wrdata, run_dir, supply_volts, vector
 
 # Edges while the references settle from the operating point are not read.
@@ -89,7 +89,22 @@ def measure(clocked, held, volts):
         time, vector(clocked, "top"), vector(clocked, "bot"), edges[0], edges[-1])
     figures["ref_span_mv"] = 1e3 * span
     figures["ref_cm_mv"] = 1e3 * common
+    figures.update(clock_figures(time, clock_d=clock, clock_c=vector(clocked, "clkc"), volts=volts))
     return figures
+
+
+def clock_figures(time, clock_d, clock_c, volts):
+    """Edge times of both clock branches and the compensation clock's lag behind clkd."""
+    d_rise, d_fall = clock.transition_times(time, clock_d, volts, skip=WARMUP_EDGES)
+    c_rise, c_fall = clock.transition_times(time, clock_c, volts, skip=WARMUP_EDGES)
+    return {
+        "clkd_rise_ps": 1e12 * d_rise,
+        "clkd_fall_ps": 1e12 * d_fall,
+        "clkc_rise_ps": 1e12 * c_rise,
+        "clkc_fall_ps": 1e12 * c_fall,
+        "clkc_lag_rise_ps": 1e12 * clock.delays(time, clock_d, clock_c, volts, rising=True, skip=WARMUP_EDGES),
+        "clkc_lag_fall_ps": 1e12 * clock.delays(time, clock_d, clock_c, volts, rising=False, skip=WARMUP_EDGES),
+    }
 
 
 def main():

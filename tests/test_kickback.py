@@ -85,6 +85,9 @@ def whole_records(kick_comparator, kick):
         held[f"rn{k}"] = np.full_like(time, 0.54 + 0.02 * (16 - k))
     clocked = {name: values.copy() for name, values in held.items()}
     clocked["clkd"] = clock
+    # compensation clock 100 ps behind clkd on its rising edge and 40 ps on its falling edge
+    phase = np.mod(time - 0.35e-9, 1e-9)
+    clocked["clkc"] = np.where(phase < 0.44e-9, 1.2, 0.0)
     clocked[f"rp{kick_comparator}"] += kick
     clocked[f"rn{kick_comparator}"] += kick / 2
     return clocked, held
@@ -100,6 +103,15 @@ def test_whole_bench_names_the_worst_comparator():
     assert figures["cm_diff_mv"] == pytest.approx(1.5, rel=0.01)
     assert figures["ref_span_mv"] == pytest.approx(320.0, rel=1e-6)
     assert figures["ref_cm_mv"] == pytest.approx(700.0, rel=1e-6)
+    assert figures["clkc_lag_rise_ps"] == pytest.approx(100.0, abs=1.0)
+    assert figures["clkc_lag_fall_ps"] == pytest.approx(40.0, abs=1.0)
+
+
+def test_whole_bench_without_compensation_clock_fails():
+    clocked, held = whole_records(4, 2e-3)
+    del clocked["clkc"]
+    with pytest.raises(MeasurementError, match="clkc"):
+        kickback.measure(clocked, held, 1.2)
 
 
 def test_whole_bench_without_clock_fails():
@@ -117,8 +129,11 @@ def test_residual_is_read_before_the_edge_own_kick():
     rising = np.clip(phase / 40e-12, 0, 1)
     falling = np.clip((phase - 0.5e-9) / 40e-12, 0, 1)
     clocked["clkd"] = 1.2 * (rising - falling)
+    clocked["clkc"] = np.roll(clocked["clkd"], 100)
     coupling = np.clip((clocked["clkd"] / 1.2 - 0.3) / 0.7, 0, 1) * (phase < 0.5e-9)
     clocked["rp4"] = held["rp4"] + 20e-3 * coupling
     figures = kickback.measure(clocked, held, 1.2)
     assert figures["residual_mv"] < 0.1
     assert figures["cm_diff_integration_mv"] > 1.0
+    assert figures["clkd_rise_ps"] == pytest.approx(32.0, rel=0.05)
+    assert figures["clkc_lag_rise_ps"] == pytest.approx(100.0, abs=1.0)

@@ -1,0 +1,44 @@
+"""Print the README's results table from a signoff run's spec/values.csv and limits."""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts)
+
+
+def main(values_path, configuration="signoff/quantizer.toml"):
+    config = tomllib.loads(Path(configuration).read_text())
+    rows = list(config.get("spec", []))
+    rows += tomllib.loads(Path(config["include"]).read_text())["spec"]
+    benches = {row["name"]: row for row in rows}
+
+    figures = {}
+    for record in csv.DictReader(Path(values_path).open()):
+        corner = record["where"].split(",")[0].strip()
+        figures[(record["row"], corner)] = record["value"]
+
+    print("| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench |")
+    print("|---|---|---|---|---|---|---|")
+    for name, row in benches.items():
+        cells = []
+        for corner in CORNERS:
+            value = figures.get((name, corner))
+            cells.append(f"{float(value):.4g}" if value not in (None, "") else "")
+        if not any(cells):
+            continue
+        print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} "
+              f"| {row['figure'].split('.')[0]} |")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

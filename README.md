@@ -19,19 +19,24 @@ registers the thermometer as a 4-bit code.
                  |  start-up aid           |
                  +----+---------------+----+
                   top |               | bot
-                 +----v---------------v----+        +--------------------+
-                 | refnet: 16 x 25 ohm rsil |        | comparator 1..15   |
-                 | 15 taps, 148.6 fF MIM    |--rp-->| four-input         |--q1..q15-->  encoder
-                 | 30 transmission gates    |--rn-->| StrongARM, dummies |              (later)
-                 +--------------------------+        | NAND SR latch      |
-   vinp, vinn ------------------------------------->|                    |
-                                                     +---------^----------+
-   clk ----> clkbuf (four-stage inverter chain) ---- clkd -----+-----------> encoder clock
+                 +----v---------------v----+        +----------------------+
+                 | refnet (drawn):          |--rp-->| comparator 1..15     |
+                 | 16 x 25 ohm rsil,        |--rn-->| four-input StrongARM |--q1..q15--> encoder
+                 | 15 x 148.6 fF MIM,       |       | precharged tail,     |             (later)
+                 | 30 transmission gates    |       | self-timed stop,     |
+                 +--------------------------+       | compensation on clkc,|
+   vinp, vinn --------------------------------------->| NAND SR latch        |
+                                                     +-----^--------^-------+
+   clk ----> clkbuf: inverter chain ------- clkd ----------+        |
+                     replica tail --------- clkc -------------------+
 ```
 
 Comparator k takes refp from tap k and refn from tap 16 - k, so its threshold is (k - 8) x 40 mV.
 The clock's rising edge starts evaluation, and the encoder captures the thermometer on the
-falling edge.
+falling edge. Every comparator input carries a compensation device of the input device's type and
+length, driven by clkc, whose edges the clock buffer times from a replica of the comparator tail
+so that the kick of each edge is cancelled where it arises. The blocks are described in
+doc/refbuf.rst, doc/refnet.rst and doc/comparator.rst.
 
 ## Ports
 
@@ -47,12 +52,43 @@ falling edge.
 
 ## Results
 
-RESULTS_TABLE
+The table below is printed by `python3 doc/results_table.py build/signoff/quantizer/spec/values.csv`
+from `signoff run signoff/quantizer.toml`, run on 2026-12-21 on the circuits of this commit. Every
+figure comes from ngspice on the schematics of refbuf, comparator and clkbuf with refnet as its
+extracted layout (capacitance only), and offset_sigma from 30 fixed-seed mismatch samples. The
+verdict is SIGNOFF OPEN: function_tt, monotone_tt, function, ref_span, ref_cm, pm_diff, pm_cm and
+startup are met, and every other row is on the pending list with its reason. The model, logic and
+flow rows are not measured yet, because the model and the encoder are not built.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| cm_difference | <= 4 | mV | 2.361 | 2.656 | 8.402 | kickback |
+| cm_difference_integration | <= 4 | mV | 10.73 | 5.445 | 22.21 | kickback |
+| function_tt | >= 16 |  | 16 |  |  | ramp |
+| monotone_tt | <= 0 |  | 0 |  |  | ramp |
+| function | >= 16 |  | 16 | 16 | 16 | ramp |
+| monotone | <= 0 |  | 0 | 0 | 9 | ramp |
+| sine_function | >= 16 |  | 12 | 14 | 16 | sine |
+| sine_monotone | <= 0 |  | 54 | 0 | 6 | sine |
+| threshold_error | <= 0.3 | LSB | 0.65 | 0.35 | 0.55 | ramp |
+| kickback_residual | <= 4 | mV | 2.106 | 4.647 | 1.46 | kickback |
+| offset_sigma | <= 4 | mV | 8.519 |  |  | offset |
+| ref_span | >= 315.2 and <= 324.8 | mV | 320.2 | 320.1 | 320 | kickback |
+| ref_cm | >= 690 and <= 710 | mV | 699.6 | 700.8 | 698.2 | kickback |
+| pm_diff | >= 55 | deg | 72.46 | 72.53 | 73.64 | stability |
+| pm_cm | >= 50 | deg | 59.11 | 63 | 56.52 | stability |
+| startup | <= 2000 | ns | 866.7 | 853.9 | 886.4 | startup |
+| power | <= 14 | mW | 24.78 |  |  | sine |
+
+signoff/refnet.toml, the drawn reference network on its own, passes: DRC clean, LVS matched, and
+its gate ratio rows (R2 at least three times R1 at tt and twice at every corner, tap 8) at 3.16 at
+tt and 2.10 at ff_hot on the extracted netlist. The planted missing via between a tap and its MIM
+plate is caught by LVS.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Python 3.11 with the packages in requirements.txt, the IHP
-SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine.
+The project needs ngspice 45, xschem, Magic, Python 3.11 with the packages in requirements.txt,
+the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine.
 `signoff` runs the benches at the corners, holds every figure to the specification's limits and
 prints a verdict. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list (signoff/pending).
@@ -64,22 +100,47 @@ make          # netlists, then the ramp at tt, printing codes and thresholds
 make check    # signoff run on every configuration in signoff/, then the tests
 ```
 
-`make sim BENCH=kickback CORNER=ss_cold` runs one bench at one corner, and `make refnet-gate`
-runs the gate characterisation at tt, ss_cold and ff_hot (doc/refnet.rst). CI runs `.ci/run`,
-which installs the Python packages into build/venv and calls `make check`.
+`make sim BENCH=kickback CORNER=ss_cold` runs one bench at one corner. `make layout` draws refnet
+in Magic, and `signoff run signoff/refnet.toml` checks it (DRC, LVS, extraction and its own
+rows). `make refnet-gate` runs the gate characterisation at tt, ss_cold and ff_hot
+(doc/refnet.rst). The block configurations in blocks/ hold the comparator and buffer testbenches
+and the runs outside CI (doc/runs.rst). CI runs `.ci/run`, which installs the Python packages into
+build/venv and calls `make check`.
+
+## Area
+
+refnet, drawn and extracted, is 26.67 x 133.56 um, 3562 um2 (`refnet.area_um2` of
+`signoff run signoff/refnet.toml`), against a target of 3000 um2. Its row pitch is set by the PMOS
+finger and the spacing between the taps' wells, and its length by the eighteen ladder stripes
+(doc/refnet.rst).
+
+![refnet layout](doc/refnet_layout.png)
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics and symbols: refbuf, refnet, comparator, clkbuf and the top level, quantizer |
+| layout/ | the Magic script that draws refnet |
 | benches/ | ngspice decks: the whole-converter benches (ramp, sine, kickback, startup), offset, stability and the block benches |
-| blocks/ | signoff configurations for the block benches, which are not rows of the specification |
+| blocks/ | signoff configurations for the block benches and the runs outside CI, which are not rows of the specification |
 | sirocco/ | measurements that read the benches' waveforms and print figures |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review, design failures and the reference network's filter design |
+| signoff/ | the configurations (quantizer and the drawn refnet), the copy of the locked limits and the pending list |
+| tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | block notes (refbuf, refnet, comparator), design review, design failures, runs outside CI, and the scripts that draw the layout picture and the results table |
 
 ## Run times
 
-RUN_TIMES
+Each whole-converter bench was timed once at tt, as the wall time of its ngspice run inside the
+six-job `signoff run` above (one thread each), on this machine.
+
+| bench | simulated | wall time |
+|---|---|---|
+| ramp | 170 ns | 18.6 min |
+| startup | 2.15 us and 12.05 us (100 ns and 10 us supply ramps, each then 50 clocked periods) | 17.2 min |
+| sine | 74 ns | 9.2 min |
+| kickback | 2 x 30 ns (held and clocked) | 5.3 min |
+| stability | .ac, differential and common mode | 1.8 min |
+| offset | one sample, twelve 2 ns steps | 0.7 min |
+
+The whole `signoff run signoff/quantizer.toml` took 37 minutes on six jobs.
