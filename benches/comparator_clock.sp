@@ -10,7 +10,11 @@ vlogic vdd 0 {vdd}
 * CLOCK
 vclk clksrc 0 pulse(0 {vdd} 0.2n 30p 30p 470p 1n)
 xrclk clksrc clk 0 rsil w=2u l=13u
-xbuf vddb 0 clk clkd clkc clkbuf
+xbuf vddb 0 clk clkdout clkcout clkbuf
+
+* Zero-volt sources meter the charge that each spine delivers to its load.
+vmeterd clkdout clkd 0
+vmeterc clkcout clkc 0
 
 * CAPTURE REGISTER
 xinv clkb clkd vdd 0 sg13g2_inv_1
@@ -83,7 +87,7 @@ xl15 ql15 q15 vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vdd clkd clkc vbuf#branch vcomp#branch
+save vdd clkd clkc vbuf#branch vcomp#branch vmeterd#branch vmeterc#branch
 tran 1p 4.2n
 * EDGES AND SUPPLY CURRENTS
 let low = 0.1 * v(vdd)[0]
@@ -108,8 +112,22 @@ let clkc_fall_ps = cfall * 1e12
 let clkc_eval_delay_ps = (crisehalf - drise) * 1e12
 let clkc_reset_delay_ps = (cfallhalf - dfall) * 1e12
 let clkbuf_power_mw = -ibuf * v(vdd)[0] * 1e3
+
+* CHARGE PER CYCLE
+* Each load is charged on its rising edge only, so one edge's charge is one cycle's.
+let dstart = drise - 100p
+let dstop = drise + 400p
+let cstart = crisehalf - 100p
+let cstop = crisehalf + 400p
+meas tran qclkd integ vmeterd#branch from=$&dstart to=$&dstop
+meas tran qclkc integ vmeterc#branch from=$&cstart to=$&cstop
+let clkbuf_charge_fc = -ibuf * 1e-9 * 1e15
+let clkd_load_fc = qclkd * 1e15
+let clkc_load_fc = qclkc * 1e15
+let driver_fc = clkbuf_charge_fc - clkd_load_fc - clkc_load_fc
 let comparator_power_mw = -icomp * v(vdd)[0] * 1e3 / 15
 print clock_rise_ps clock_fall_ps clkc_rise_ps clkc_fall_ps clkc_eval_delay_ps clkc_reset_delay_ps
 print clkbuf_power_mw comparator_power_mw
+print clkbuf_charge_fc clkd_load_fc clkc_load_fc driver_fc
 .endc
 .end

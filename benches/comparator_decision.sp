@@ -75,6 +75,40 @@ foreach side 1 -1
   end
 end
 
+* LATCH OFFSET REFERRED TO THE INPUT
+* A 10 mV threshold shift on one latch device moves the trip point by that shift over the
+* integration gain. alter acts on the built circuit, so it must follow each reset.
+set index = 0
+foreach device xmna.nsg13_lv_nmos xmpa.nsg13_lv_pmos
+  let found = $trip_rise
+  let step = 0.016
+  repeat 11
+    alterparam trip = $&found
+    alterparam od = 0
+    alterparam pre = -100m
+    reset
+    alter n.xdut.$device delvto = 0.01
+    tran 2p 2n
+    let half = v(vdd)[0] / 2
+    meas tran tfall when v(clkd)=$&half fall=2
+    let tread = tfall - 20p
+    meas tran level find v(q) at=$&tread
+    if level > half
+      let found = found - step
+    else
+      let found = found + step
+    end
+    let step = step / 2
+  end
+  let index = $index + 1
+  set index = $&index
+  if $index = 1
+    set shifted_nmos = $&found
+  else
+    set shifted_pmos = $&found
+  end
+end
+
 * RISING DECISION
 alterparam trip = $trip_rise
 alterparam od = 4m
@@ -107,6 +141,9 @@ let hysteresis_mv = trip_rise_mv - trip_fall_mv
 
 * The capture register samples q 310 ps after the rising edge of clkd.
 let capture_margin_ps = 310 - decision_ps
+let latch_nmos_gain = 0.01 / abs($shifted_nmos - $trip_rise)
+let latch_pmos_gain = 0.01 / abs($shifted_pmos - $trip_rise)
+print latch_nmos_gain latch_pmos_gain
 print trip_rise_mv trip_fall_mv hysteresis_mv decision_rise_ps decision_fall_ps decision_ps capture_margin_ps
 .endc
 .end
