@@ -141,9 +141,16 @@ let hysteresis_mv = trip_rise_mv - trip_fall_mv
 
 * The capture register samples q 310 ps after the rising edge of clkd.
 let capture_margin_ps = 310 - decision_ps
-let latch_nmos_gain = 0.01 / abs($shifted_nmos - $trip_rise)
-let latch_pmos_gain = 0.01 / abs($shifted_pmos - $trip_rise)
-print latch_nmos_gain latch_pmos_gain
+* A search that ends at the edge of its range has found no trip point, so it must not print a gain.
+let moved_nmos = abs($shifted_nmos - $trip_rise)
+let moved_pmos = abs($shifted_pmos - $trip_rise)
+if moved_nmos > 0.0315 | moved_pmos > 0.0315
+  echo Error: latch referral search reached the end of its range
+else
+  let latch_nmos_gain = 0.01 / moved_nmos
+  let latch_pmos_gain = 0.01 / moved_pmos
+  print latch_nmos_gain latch_pmos_gain
+end
 print trip_rise_mv trip_fall_mv hysteresis_mv decision_rise_ps decision_fall_ps decision_ps capture_margin_ps
 .endc
 .end

@@ -94,10 +94,14 @@ comparator_kick     Net charge per edge at each pin, compensated and with ``clkc
                     and 15
 comparator_clock    10 to 90% times of ``clkd`` and ``clkc``, the delay of each ``clkc`` edge
                     after ``clkd``, and the power of the clock buffer and of one comparator,
-                    with all fifteen comparators on the spines
+                    with all fifteen comparators on the spines. The buffer's charge per cycle
+                    is split into the charge delivered to each spine's load and the rest
+                    (drivers, replica and the wire inside the buffer)
 comparator_decision Trip points at comparator 1's levels from either side, and the delay from
                     the rising ``clkd`` to ``q`` for 4 mV of overdrive in each direction against
-                    the 310 ps capture instant
+                    the 310 ps capture instant. The integration gain seen by each latch pair
+                    (``latch_nmos_gain``, ``latch_pmos_gain``) is a 10 mV threshold shift on
+                    ``MNA`` or ``MPA`` over the trip point's move
 comparator_cin      Input capacitance of each pin with the clock high and low, comparator 1's
                     levels
 offset              Input offset at comparators 1 and 8 by successive approximation (run with
@@ -121,6 +125,11 @@ Worst compensated/held charge ratio (kick)       0.123     0.137     0.175     1
 Comparator supply charge per cycle, fC (kick)    508-517   387-438   578-621
 Comparator power, mW (clock, all fifteen)        0.57      0.45      0.72      0.3 at tt
 Clock buffer power, mW (clock)                   11.1      8.7       14.3      2.5 at tt
+Clock buffer charge per cycle, fC (clock)        9267      8069      10802
+Charge into clkc load, fC (clock)                4378      3324      4948
+Charge into clkd load, fC (clock)                1166      1001      1318
+Latch NMOS integration gain (decision)           0.73      0.60      0.72
+Latch PMOS integration gain (decision)           8.5       71        4.9
 clkd rise/fall 10-90%, ps (clock)                45/38     58/53     37/33     near 30
 clkc rise/fall 10-90%, ps (clock)                99/65     146/89    78/57
 clkc rising edge after clkd, ps (clock)          98        158       71        about 100 at tt
@@ -168,11 +177,20 @@ Open points
 - The tail stops only after the outputs have separated, so the input devices still end the
   evaluation in triode. The compensation then tracks the input charge to within 2 to 18% over the
   levels and corners, not a thirtieth.
-- The power is far over its budget. Each comparator takes about 510 fC a cycle at tt, and the
-  sixty compensation devices with their 240 um driver make ``clkc`` cost more than ``clkd``.
+- The power is far over its budget. Each comparator takes about 510 fC a cycle at tt. Of the
+  clock buffer's 9.27 pC a cycle, the sixty compensation devices take 4.26 pC and the ``clkc``
+  drivers another 1.9 pC, so the compensation alone is twice the 2.5 mW budget. The budget can
+  only be met once the input devices' kick, and with it the compensation width, shrinks.
+- The outputs dip together to about 0.55 V, which switches both high-threshold detectors. The
+  tail then stops before the latch has decided, and both SR inputs are asserted, so a falling
+  ``q`` waits for the losing output to recover. This is why the falling decision is the slow one
+  at every corner.
 - The offset sigma (8.5 mV at comparator 1, 4.4 mV at comparator 8) is twice its row. The
   input devices alone account for about 2.3 mV, so the rest comes from the latch and from the
-  kick, whose timing the mismatch also moves. The latch offset and the integration gain are not
-  measured yet.
+  kick, whose timing the mismatch also moves. The latch NMOS see an integration gain of only
+  0.6 to 0.73, so their 3.9 mV pair sigma reaches the input as about 5.3 mV, against 1 mV. The
+  input drains fall to ground before the outputs separate, and the latch then decides on its own
+  currents.
+- The attempts made on these points, with their figures, are in ``doc/comparator_attempts.rst``.
 - The whole converter was run at tt only for the ramp and the kickback testbench. The sine
   testbench, which reports the power row, was not run.
