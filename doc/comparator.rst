@@ -186,11 +186,11 @@ Open points
   ``q`` waits for the losing output to recover. This is why the falling decision is the slow one
   at every corner.
 - The offset sigma (8.5 mV at comparator 1, 4.4 mV at comparator 8) is twice its row. The
-  input devices alone account for about 2.3 mV, so the rest comes from the latch and from the
-  kick, whose timing the mismatch also moves. The latch NMOS see an integration gain of only
-  0.6 to 0.73, so their 3.9 mV pair sigma reaches the input as about 5.3 mV, against 1 mV. The
-  input drains fall to ground before the outputs separate, and the latch then decides on its own
-  currents.
+  input devices account for about 2.8 mV at comparator 1, since the devices at 0.84 V reach the
+  input with a weight of 1.75. The latch NMOS see an integration gain of only 0.6 to 0.73, so
+  their 3.9 mV pair sigma reaches the input as about 5.3 mV, against 1 mV. The input drains fall
+  to ground before the outputs separate, and the latch then decides on its own currents. The
+  rest comes from the kick, whose timing the mismatch also moves.
 - The attempts made on these points, with their figures, are in ``doc/comparator_attempts.rst``.
 - The whole converter was run at tt only for the ramp and the kickback testbench. The sine
   testbench, which reports the power row, was not run.

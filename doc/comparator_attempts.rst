@@ -146,10 +146,17 @@ At ss_cold the figures come from the rising trip point, since no falling decisio
 If either search reaches the end of its 32 mV range, the testbench prints an error in place of
 the gains.
 
+We checked the method by hand at tt with the shift on the two signal devices in place of the
+latch. Because the testbench moves each signal input by half the trip value, the two signal
+devices' moves per unit shift must add to 2 whatever their currents. They read 1.745 (``MINN``,
+at 0.84 V) and 0.230 (``MINP``, at 0.56 V), which add to 1.975. The same hand run with a 100 mV
+shift ran the search out of its range and printed the error.
+
 A threshold shift on a latch NMOS reaches the input multiplied by 1.37. With 2 um2 per device
 the pair's difference has a sigma of 3.9 mV, which is 5.3 mV at the input, against 1 mV allowed.
-Together with the input devices' 2.3 mV this is 5.8 mV, most of the 8.5 mV measured at
-comparator 1. The latch PMOS contributes about 0.4 mV. The cause is the timing found above: the
+The four input and reference devices (1.13 mV each, weighted 1.745 at 0.84 V and 0.23 at 0.56 V)
+add 2.8 mV, so the two together come to 6.0 mV of the 8.5 mV measured at comparator 1. The latch
+PMOS contributes about 0.4 mV. The cause is the timing found above: the
 input drains have fallen to ground before the outputs separate, so the latch NMOS decide from
 their own currents, not from the integrated difference.
 
