@@ -122,6 +122,13 @@ The same with the current-limited tail
    detectors alone. The premature stop on the common-mode dip remains, and the latch then has
    to regenerate without tail current.
 
+Compensation held off (hand run)
+   To see how much of the decision time the ``clkc`` edge costs, which rises while the latch
+   regenerates at tt, we ran comparator_decision with the comparator's ``clkc`` pin on the
+   supply. ``q`` then read low over the whole search range, so the trip point at comparator 1
+   lies more than 128 mV away without the compensation, and no decision time could be read. The
+   question is open.
+
 Low-threshold stop detector (hand run)
    ``MBPA1``/``MBPB1`` 2 um and ``MBNA1``/``MBNB1`` 8 um, so that the tail runs until one output
    is below about 0.5 V. 544 ps at tt and 436 ps at ff_hot. With the tail still on, both outputs
