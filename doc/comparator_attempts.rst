@@ -34,7 +34,7 @@ Total                                           9266
 
 The compensation branch takes 6.27 pC (68%), and the compensation devices alone take 4.26 pC,
 which is 5.1 mW at 1.2 V and 1 GHz. This is twice the 2.5 mW budget for the clock, the tails and
-the compensation together, before any driver is paid for. Crowbar current is small: the output
+the compensation together, before any driver is paid for. Crowbar current is small, and the output
 stages' self-load accounts for most of their own share. The budget can therefore only be reached
 by shrinking the charge that each compensation device must move, which is set by the input
 devices' kick. That kick falls only when the tail stops before the input devices enter triode
