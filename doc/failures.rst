@@ -146,6 +146,9 @@ Fault patch against an older script
 Comparator and clock buffer
 ---------------------------
 
+The measured attempts on the redesigned comparator and its clock, with the causes found for its
+power, decision time and offset, are in doc/comparator_attempts.rst.
+
 Latch load set by the SR latch state
    The NAND SR latch loaded the two StrongARM outputs unequally, depending on the word it held,
    which gave comparator 8 an offset of -20 mV. Two inverters per side now buffer the outputs,
