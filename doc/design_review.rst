@@ -86,8 +86,10 @@ doc/comparator.rst and doc/refbuf.rst, and from the runs in doc/refnet.rst and d
      - The common-mode loop takes its target from the midpoint of the reference inputs, and the
        ladder common mode is held within 2 mV of the input's.
      - ref_cm at every corner; thresholds 1 and 15 with the input common mode moved 5 mV each
-       way (not run yet)
-     - RUN_R6
+       way (doc/runs.rst)
+     - Measured. Thresholds 1 and 15 move 1.10 and 1.13 mV per mV of input common mode at tt
+       (doc/runs.rst), so the cm_difference rows are set at 2.9 mV. ref_cm is 698.2 to 700.8 mV
+       at the three corners, within 2 mV of 0.70 V.
    * - R7
      - At power-up both ladder ends start at 0 V, where the input pair is nearly off. A
        common-mode loop acting on the tail or the sinks never leaves that state.

@@ -72,3 +72,25 @@ held high    0.934             1278 MHz    125 ps
 ============ ================= =========== ===================
 
 Both time constants are under the 150 ps budget for the bus.
+
+Thresholds against the input common mode
+----------------------------------------
+
+The outer thresholds were found by successive approximation on the whole converter, with a
+static input held for eight clock periods at each step and the word read at the capture
+instant, and the input common mode moved 5 mV each way from 0.70 V
+(``signoff sim blocks/converter.toml threshold_cm --corner tt --at target=-0.28,0.28 --at shift=-0.005,0,0.005``).
+
+============ ================= ==================
+Common mode  Comparator 1 mV   Comparator 15 mV
+============ ================= ==================
+0.695 V      -304.4            305.1
+0.700 V      -298.9            299.4
+0.705 V      -293.4            293.9
+============ ================= ==================
+
+Both thresholds move toward mid-scale as the input common mode rises, by 1.10 mV per mV at
+comparator 1 and 1.13 mV per mV at comparator 15. With 3.2 mV of the threshold budget given to
+the common-mode difference between the pairs, that difference may be 3.2 / 1.1 = 2.9 mV, which
+is the limit of the project's cm_difference rows. With a static input both outer thresholds sit
+about 19 mV outside their ideal values, which the ramp reads as -14 mV and +26 mV at tt.

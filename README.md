@@ -62,8 +62,8 @@ flow rows are not measured yet, because the model and the encoder are not built.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| cm_difference | <= 4 | mV | 2.361 | 2.656 | 8.402 | kickback |
-| cm_difference_integration | <= 4 | mV | 10.73 | 5.445 | 22.21 | kickback |
+| cm_difference | <= 2.9 | mV | 2.361 | 2.656 | 8.402 | kickback |
+| cm_difference_integration | <= 2.9 | mV | 10.73 | 5.445 | 22.21 | kickback |
 | function_tt | >= 16 |  | 16 |  |  | ramp |
 | monotone_tt | <= 0 |  | 0 |  |  | ramp |
 | function | >= 16 |  | 16 | 16 | 16 | ramp |
