@@ -58,7 +58,10 @@ figure comes from ngspice on the schematics of refbuf, comparator and clkbuf wit
 extracted layout (capacitance only), and offset_sigma from 30 fixed-seed mismatch samples. The
 verdict is SIGNOFF OPEN: function_tt, monotone_tt, function, ref_span, ref_cm, pm_diff, pm_cm and
 startup are met, and every other row is on the pending list with its reason. The model, logic and
-flow rows are not measured yet, because the model and the encoder are not built.
+flow rows are not measured yet, because the model and the encoder are not built. The power row
+adds the encoder's 1.0 mW budget to the measured 23.8 mW. Of the measured power the reference
+buffer with its ladder takes 4.1 mW, the clock buffer 11.1 mW and each comparator 0.57 mW (block
+testbenches, doc/refbuf.rst and doc/comparator.rst).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
