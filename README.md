@@ -146,4 +146,5 @@ six-job `signoff run` above (one thread each), on this machine.
 | stability | .ac, differential and common mode | 1.8 min |
 | offset | one sample, twelve 2 ns steps | 0.7 min |
 
-The whole `signoff run signoff/quantizer.toml` took 37 minutes on six jobs.
+The whole `signoff run signoff/quantizer.toml` took 37 minutes on six jobs. `.ci/run` on a clean
+clone, with eight jobs, took 31 minutes, 30 of them in that run.
