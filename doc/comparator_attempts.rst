@@ -3,7 +3,7 @@ Comparator and clock buffer attempts
 
 Each entry below is one measured change to the comparator or the clock buffer, with the figures
 before and after, the testbench and corner they come from, and the cause we found. Unless an
-entry says otherwise the change was reverted, and the schematic on the branch is the first cut
+entry says otherwise the change was reverted, and ``cells/comparator.sch`` is the first cut
 described in ``doc/comparator.rst``. All figures are from the schematic.
 
 Testbench figures come from ``signoff sim blocks/comparator.toml BENCH --corner CORNER``. Hand
@@ -183,3 +183,223 @@ Charge balance
 
 No attempt was made on the charge balance. It depends on the tail stopping before the input
 devices reach triode, and none of the decision attempts above achieved that.
+
+Double-tail comparator
+----------------------
+
+We built a double-tail comparator at block level to separate the integration from the
+regeneration. It was measured on a separate copy of the schematic with the block testbenches
+only, and it is not in ``cells/comparator.sch``, which still holds the StrongARM described in
+``doc/comparator.rst``. The steps below build on each other.
+
+The first stage keeps the four input devices (24/0.5 um, one instance each) on a common tail.
+``MTAIL`` (16/0.13 um, gated by ``clk``) discharges the tail, and the devices integrate onto
+``da`` and ``db``, which ``MRDA`` and ``MRDB`` hold at ``vdd`` during reset. ``MPRT`` still sets
+the tail to ``vdd`` in reset. The latch is a separate cross-coupled pair (``MNA``/``MNB`` and
+``MPA``/``MPB``) with its own PMOS tail ``MLT`` on node ``lt``, switched by ``clkn`` from a local
+inverter on ``clk``. ``MDA`` and ``MDB`` (NMOS, gates on ``da`` and ``db``) hold ``outa`` and
+``outb`` at ground during reset and release them as the drains fall, so the side whose drain
+falls first (``da`` for a positive input) rises and wins. ``MLR`` holds ``lt`` at ground during
+reset, so no node of the latch floats. One inverter on each output drives the NAND SR latch
+(``sa``, ``sb``), and ``q`` keeps its sense. The compensation devices on ``clkc`` stay at
+19/0.5 um until the decision figures are in, and only the last step resizes them.
+
+With the NOR stop the first stage's drains fall to ground before the latch decides. In hand
+runs we read the first-stage difference at the moment the mean of ``da`` and ``db`` crosses
+half the supply.
+
+First cut
+   Latch ``MNA``/``MNB`` 8/0.25 um and ``MPA``/``MPB`` 4/0.25 um, ``MLT`` 8 um, output inverters
+   4/0.5 um (high threshold), and the first-stage tail stopped by ``MSTOP`` from a NOR of the
+   outputs. At tt the trip points were +35.1 mV rising and -99.0 mV falling (134 mV of
+   hysteresis), the decision took 483 ps rising and 486 ps falling, and the latch referral search
+   ran out of its range. At ff_hot the decision took 447 and 464 ps, with ``latch_nmos_gain``
+   0.62 and ``latch_pmos_gain`` 0.32. A hand run at tt shows the cause. The drains fall from
+   1.1 V to 0.22 V within 50 ps, and both outputs then rise together to about 0.45 V, the
+   metastable point of the latch, where they separate with a time constant near 55 ps.
+
+Short latch devices
+   ``MNA``/``MNB`` and ``MPA``/``MPB`` 4/0.13 um, ``MLT`` 16 um, and output inverters of
+   1/0.3 um to unload the outputs. In a hand run at tt with 4 mV of overdrive (trip point taken
+   as ideal) the outputs sit near 0.55 V before they split, and ``q`` rises 340 ps after the
+   clock, against 585 ps for the first cut in the same run.
+
+   ============================================ ========= ========= =========
+   Figure (testbench)                           tt        ss_cold   ff_hot
+   ============================================ ========= ========= =========
+   Trip point rising/falling, mV (decision)     +1.2/+0.9 no result -6.5/-6.5
+   Decision rising/falling, ps (decision)       330/379   487/none  222/257
+   latch_nmos_gain (decision)                   2.66      no result 2.40
+   latch_pmos_gain (decision)                   0.37      no result 0.40
+   balance_worst (kick)                         0.174
+   Supply charge per cycle, fC (kick)           533-542
+   Comparator power, mW (clock)                 0.61
+   Clock buffer power, mW (clock)               11.2
+   ============================================ ========= ========= =========
+
+   At ss_cold the falling decision was not found within the window, and the latch referral
+   search ran out of its range. A hand run at ss_cold with 4 mV of overdrive shows why. The
+   first stage builds about 15 mV between ``da`` and ``db`` at the handoff, but the drains pass
+   the threshold of ``MDA`` and ``MDB`` within about 25 ps while the outputs are still near
+   ground, so the outputs start with only 1 to 3 mV of difference. They then rise together to
+   0.5 V, where at 1.08 V both latch devices sit near their thresholds, and they separate with
+   a time constant near 96 ps. The clock testbench gave 1222 fC into the ``clkd`` load and
+   4399 fC into ``clkc`` (first cut 1166 and 4378), so the buffer is unchanged by this design.
+
+   The PMOS referral is the weak point of this latch. ``latch_pmos_gain`` of 0.37 means a
+   threshold shift on ``MPA`` reaches the input multiplied by 2.7. With 0.52 um2 per device
+   (3.0 mV at 2.2 mV um, 4.3 mV for the pair) that is about 11.6 mV of offset at the input. The
+   outputs rise through the latch PMOS from the moment ``MDA`` and ``MDB`` release them, and
+   that common rise carries the PMOS mismatch before the first stage's small difference has
+   arrived.
+
+   Longer latch devices were tried in hand runs at ss_cold with the trip point taken as ideal
+   (NMOS and PMOS 2 or 4 um at L = 0.3 or 0.5 um). In every case the outputs rose more slowly and
+   had not separated 300 ps after the clock, so none of them was taken to a testbench. Wider
+   ``MDA``/``MDB`` (1 and 4 um) and a stronger latch tail (``MLT`` 32 um with 8 um latch PMOS) did
+   not change the ss_cold waveforms either.
+
+Half first-stage tail
+   ``MTAIL`` from 16 to 8 um, so that the first stage integrates longer. At tt
+   ``latch_nmos_gain`` rose to 4.41 and ``latch_pmos_gain`` to 0.44, and the decision took 333
+   and 380 ps, but both trip points moved to -84.7 mV. At ss_cold the trip points were -44.5 and
+   -128 mV (the end of the search range), with 83 mV of hysteresis, and the decision took 482
+   and 507 ps. In hand runs at ss_cold the drains now reach half the supply 148 ps after the
+   clock instead of 116 ps, so more of the integration overlaps the rising edge of ``clkc``
+   (158 ps after ``clkd`` at ss_cold, 98 ps at tt). We suspect that the compensation's charge,
+   which reaches the signal pins through 50 ohm and the reference pins through the tap and its
+   500 ohm, moves the trip point. This was not checked. Reverted to 16 um.
+
+Self-limited first-stage tail
+   The NOR stop was replaced by two NMOS (16/0.13 um) in series under ``MTAIL``, gated by
+   ``da`` and ``db``, so the tail current collapses as soon as either drain falls. At tt the
+   trip points moved to -35.9 and -36.0 mV, the decision took 308 and 356 ps, and
+   ``latch_nmos_gain`` and ``latch_pmos_gain`` were 7.0 and 0.58. At ss_cold the trip points
+   were 0.0 and -48.6 mV (49 mV of hysteresis), the decision took 471 and 487 ps, and the
+   gains are not meaningful with that hysteresis. The series stack is not symmetric, since the
+   device gated by ``da`` sits above the one gated by ``db``, so we suspected it of the trip
+   shift.
+
+Symmetric starving stacks
+   Two stacks of 8/0.13 um devices in parallel, one with ``da`` on top and one with ``db`` on
+   top. The trip points moved further, to -69.0 and -69.2 mV at tt and -111.5 and -111.6 mV at
+   ff_hot, so the stack order was not the cause. The other figures barely moved.
+
+   ============================================ ============= ============= =============
+   Figure (testbench)                           tt            ss_cold       ff_hot
+   ============================================ ============= ============= =============
+   Trip point rising/falling, mV (decision)     -69.0/-69.2   -27.1/-76.0   -111.5/-111.6
+   Decision rising/falling, ps (decision)       308/357       471/487       227/261
+   latch_nmos_gain (decision)                   7.19          58            4.08
+   latch_pmos_gain (decision)                   0.57          0.59          0.41
+   Supply charge per cycle, fC (kick)           339-359
+   ============================================ ============= ============= =============
+
+   The ss_cold gains come from the rising trip point with 49 mV of hysteresis, so they are not
+   taken as figures. The starved tail cuts the input devices' own charge. With ``clkc`` held at
+   ``vdd`` the kick testbench read 16.5 to 26.5 fC per edge on each pin, against 42 to 73 fC
+   with the NOR stop, and the comparator's supply charge fell from 533-542 fC to 339-359 fC. The
+   19 um compensation then overshoots, and ``balance_worst`` read 1.65. The charge it moves
+   (42.8 to 66.2 fC a pin at comparator 1) against the held charge puts the balancing width
+   near 7.6 um at every level.
+
+   At comparator 1's levels the two sides see the same gate voltages at the trip point, so the
+   shift must come from something that treats the signal pins (50 ohm, 100 fF) and the
+   reference pins (tap behind 500 ohm) differently. The next step points at the compensation.
+
+Compensation cut to 7.6 um
+   ``MCINP``, ``MCREFN``, ``MCREFP`` and ``MCINN`` from 19 to 7.6 um (L 0.5 um, two fingers),
+   with the starving stacks kept. The testbenches' ``clkc`` loads for the other comparators were
+   changed to the same width, since they stand for those comparators' compensation devices.
+
+   ============================================ =========== =========== ===========
+   Figure (testbench)                           tt          ss_cold     ff_hot
+   ============================================ =========== =========== ===========
+   Trip point rising/falling, mV (decision)     +21.0/+21.0 +22.2/-26.9 +17.2/+17.2
+   Decision rising/falling, ps (decision)       306/356     472/487     228/263
+   latch_nmos_gain (decision)                   9.55        58          6.46
+   latch_pmos_gain (decision)                   0.61        0.55        0.48
+   balance_worst (kick)                         0.071       0.186       0.254
+   Supply charge per cycle, fC (kick)           341-356     258-282     453-464
+   Comparator power, mW (clock)                 0.39        0.28        0.57
+   Clock buffer power, mW (clock)               7.84        6.11        10.2
+   Clock buffer charge per cycle, fC (clock)    6531        5658        7744
+   Charge into clkc load, fC (clock)            1666        1503        1953
+   Charge into clkd load, fC (clock)            1063        903         1244
+   clkc edges after clkd, rising/falling, ps    57/50       95/80       42/38
+   ============================================ =========== =========== ===========
+
+   The compensation now balances the held charge at tt to within 0.2 to 7% (``balance_worst``
+   0.071, on ``vrefn`` at comparator 1), against the 1/30 row. At ff_hot the worst is 0.254
+   (``vinp`` at comparator 15), where about 10 fC of the 40 fC held charge is left, and at
+   ss_cold it is 0.186 (``vrefp`` at comparator 15). The lighter
+   ``clkc`` spine moved its edges from 99 and 60 ps after ``clkd`` to 57 and 50 ps, because
+   the replica's timing still assumes the old load. The buffer still takes 3.8 pC a cycle in
+   its drivers, so it stays far above its 2.5 mW budget until the ``clkc`` branch is resized for
+   its new load.
+
+   The trip point moved by +90 mV at tt against the previous step, which shows that the
+   compensation's charge, and when it arrives, sets much of the trip shift in this design. A
+   hand run at tt (4 mV, trip point taken as ideal) shows the pins during integration. The
+   references rise by about 30 mV as ``clkd`` and ``clkc`` rise (``vrefn`` 0.871 V, ``vrefp``
+   0.604 V) and fall to 40 mV below their level 60 ps later, while the signal pins move by
+   8 mV or less.
+
+   The same hand run shows that the starved tail does not keep the input devices out of
+   triode. The tail current stops as the drains fall, and the tail then floats up to the
+   drains, so ``da``, ``db`` and the tail all settle near 0.39 V about 150 ps after the clock.
+   The input devices end with no drain-source voltage, but at a gate-source voltage of about
+   0.45 V on the high side their channel charge is small.
+
+   At ss_cold the 49 mV of hysteresis of the two previous steps remains, so the ss_cold gains
+   are again not taken as figures. We have not looked for its cause. Every step with the
+   starved tail shows it, so the latch reset (``MDA``/``MDB`` at 2 um against the winning
+   side's PMOS, with ``lt`` discharged by ``MLR`` at 0.5 um) is the first place to look.
+
+Summary
+-------
+
+The figures below set the last step against the StrongARM first cut.
+
+================================================ =============== ===================
+Figure (testbench, corner)                       StrongARM       Double tail, last
+================================================ =============== ===================
+Decision, 4 mV, ps (decision, tt)                402             356
+Decision, 4 mV, ps (decision, ss_cold)           no falling      487
+Decision, 4 mV, ps (decision, ff_hot)            441             263
+Trip error, mV (decision, tt)                    -3.2            +21.0
+latch_nmos_gain (decision, tt)                   0.73            9.55
+latch_pmos_gain (decision, tt)                   8.5             0.61
+balance_worst (kick, tt)                         0.123           0.071
+balance_worst (kick, ss_cold)                    0.137           0.186
+balance_worst (kick, ff_hot)                     0.175           0.254
+Comparator power, mW (clock, tt)                 0.57            0.39
+Clock buffer power, mW (clock, tt)               11.1            7.84
+Clock buffer power, mW (clock, ff_hot)           14.3            10.2
+================================================ =============== ===================
+
+The double tail does what it was built for on the NMOS side. The latch NMOS offset now reaches
+the input divided by 6 to 10, the starved tail cuts the input devices' held charge to about
+40%, and the compensation and the comparator's own charge both fall. It fails on three points:
+
+- At ss_cold the latch regenerates from a common level near half the supply, where at 1.08 V
+  both latch devices are near their thresholds, so no decision meets 310 ps. At tt the falling
+  decision (356 ps) still misses.
+- The latch PMOS offset reaches the input multiplied by 1.6 to 2.1 in the last step, because the
+  outputs rise through the latch PMOS before the first stage's difference reaches them. With
+  0.52 um2 PMOS that is 7 mV or more at the input.
+- The trip point moves with the compensation width and its timing, from -69 to +21 mV at tt.
+
+Not run on any step: comparator_cin, the offset testbench and the whole-converter testbenches.
+comparator_kick and comparator_clock were run at tt on the short-latch step, comparator_kick at
+tt on the symmetric-stack step, and both at all three corners on the last step.
+
+The next steps we see:
+
+- Let the first stage drive the latch outputs' rise, not only release it (for example PMOS
+  devices gated by the inverted drains, or a latch whose PMOS tail follows the first stage),
+  so that the latch PMOS no longer decide the common rise.
+- Give the latch a common level at which one device type is in strong inversion at ss_cold,
+  or accept an NMOS-only regenerating pair with PMOS reset and load.
+- Retime ``clkc`` for the lighter load and the shorter integration, then find the trip shift
+  with the kick and decision testbenches together before resizing anything else.
