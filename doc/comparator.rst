@@ -144,29 +144,32 @@ Input capacitance per pin, fF (cin)              139-151
 At ss_cold the decision testbench finds no falling decision within its 2 ns window, so it prints
 no figure there. At ff_hot the rising decision takes 250 ps and the falling one 441 ps.
 
-The whole converter at tt (``signoff sim signoff/quantizer.toml ramp kickback --corner tt``):
+The whole converter, from ``signoff run signoff/quantizer.toml`` on 2026-12-21 (the run of the
+README's results table), with refnet as its extracted layout and 20 fF of route on each
+reference pin:
 
-=============================== ========= ==========
-Figure                          tt        Limit
-=============================== ========= ==========
-ramp.codes                      16        at least 16
-ramp.bubbles                    0         0
-ramp.threshold_error_lsb        0.55      0.3
-kickback.residual_mv            2.93      4
-kickback.cm_diff_mv             3.21      4
-kickback.cm_diff_integration_mv 7.46      4
-kickback.ref_span_mv            320.09    315.2 to 324.8
-kickback.ref_cm_mv              699.64    690 to 710
-=============================== ========= ==========
+=============================== ======= ======= ======= ===============
+Figure                          tt      ss_cold ff_hot  Limit
+=============================== ======= ======= ======= ===============
+ramp.codes                      16      16      16      at least 16
+ramp.bubbles                    0       0       9       0
+ramp.threshold_error_lsb        0.65    0.35    0.55    0.3
+sine.codes                      12      14      16      at least 16
+sine.bubbles                    54      0       6       0
+kickback.residual_mv            2.11    4.65    1.46    4
+kickback.cm_diff_mv             2.36    2.66    8.40    2.9
+kickback.cm_diff_integration_mv 10.7    5.45    22.2    2.9
+kickback.ref_span_mv            320.2   320.1   320.0   315.2 to 324.8
+kickback.ref_cm_mv              699.6   700.8   698.2   690 to 710
+sine.power_mw                   24.8                    14
+=============================== ======= ======= ======= ===============
 
-The ramp was also run at the other two corners. At ss_cold it gives 16 codes, no bubble and
-0.55 LSB, with the thresholds from +22 mV (comparator 1) to -2 mV (comparator 15). At ff_hot it
-gives 16 codes, 13 bubbles and 0.55 LSB, with every threshold 18 to 22 mV low, which points at
-the slow falling decisions found there by the decision testbench.
-
-At tt the ramp's thresholds sit from -10 mV (comparators 1 and 2) to +22 mV (comparator 15) off their
-ideal values, with comparator 8 at +6 mV, so most of the error is a common shift and a gain of
-about 1.04.
+At tt the ramp's thresholds sit from -14 mV (comparator 1) to +26 mV (comparator 15) off their
+ideal values, with comparator 8 at +6 mV, so most of the error is a gain near 1.03 and a common
+shift. At ss_cold the thresholds sit from +14 mV (comparator 1) to -2 mV (comparator 15) off, and at
+ff_hot every one sits 14 to 22 mV low, which points at the slow falling decisions found there by
+the decision testbench. The sine at tt shows only 12 of the 16 codes, because decisions that come
+after the capture instant are read as the previous sample.
 
 Open points
 -----------
@@ -192,5 +195,5 @@ Open points
   to ground before the outputs separate, and the latch then decides on its own currents. The
   rest comes from the kick, whose timing the mismatch also moves.
 - The attempts made on these points, with their figures, are in ``doc/comparator_attempts.rst``.
-- The whole converter was run at tt only for the ramp and the kickback testbench. The sine
-  testbench, which reports the power row, was not run.
+- The sine loses codes at tt and ss_cold through the slow decisions above, and the power row is
+  24.8 mW against 14 mW.
