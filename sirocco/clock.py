@@ -4,6 +4,14 @@ from sirocco.thermometer import crossings
 from sirocco.waves import MeasurementError
 
 
+def mean_span(starts, ends, missing):
+    """Mean time from each start to the first end after it; missing is the error if none has one."""
+    spans = [later[0] - start for start in starts if (later := ends[ends > start]).size]
+    if not spans:
+        raise MeasurementError(missing)
+    return float(np.mean(spans))
+
+
 def transition_times(time, signal, supply, skip=0):
     """Mean 10 to 90% rise time and 90 to 10% fall time of a clock, in seconds.
 
@@ -17,17 +25,11 @@ def transition_times(time, signal, supply, skip=0):
     fall_starts = crossings(time, signal, high, rising=False)[skip:]
     fall_ends = crossings(time, signal, low, rising=False)
 
-    def durations(starts, ends, kind):
-        spans = []
-        for start in starts:
-            later = ends[ends > start]
-            if later.size:
-                spans.append(later[0] - start)
-        if not spans:
-            raise MeasurementError(f"no complete {kind} edge between 10% and 90% of {supply} V")
-        return float(np.mean(spans))
+    def incomplete(kind):
+        return f"no complete {kind} edge between 10% and 90% of {supply} V"
 
-    return durations(rise_starts, rise_ends, "rising"), durations(fall_starts, fall_ends, "falling")
+    return (mean_span(rise_starts, rise_ends, incomplete("rising")),
+            mean_span(fall_starts, fall_ends, incomplete("falling")))
 
 
 def delays(time, reference, delayed, supply, rising, skip=0):
@@ -35,11 +37,4 @@ def delays(time, reference, delayed, supply, rising, skip=0):
     level = supply / 2
     starts = crossings(time, reference, level, rising=rising)[skip:]
     ends = crossings(time, delayed, level, rising=rising)
-    spans = []
-    for start in starts:
-        later = ends[ends > start]
-        if later.size:
-            spans.append(later[0] - start)
-    if not spans:
-        raise MeasurementError("no edge of the delayed clock follows one of the reference")
-    return float(np.mean(spans))
+    return mean_span(starts, ends, "no edge of the delayed clock follows one of the reference")
