@@ -58,9 +58,9 @@ def worst(values):
 
 def measure(clocked, held, volts):
     time = clocked["time"]
-    clock = vector(clocked, "clkd")
-    starts = thermometer.crossings(time, clock, EDGE_START * volts, rising=True)[WARMUP_EDGES:]
-    edges = thermometer.crossings(time, clock, volts / 2, rising=True)[WARMUP_EDGES:]
+    clkd = vector(clocked, "clkd")
+    starts = thermometer.crossings(time, clkd, EDGE_START * volts, rising=True)[WARMUP_EDGES:]
+    edges = thermometer.crossings(time, clkd, volts / 2, rising=True)[WARMUP_EDGES:]
     if edges.size < 4 or starts.size != edges.size:
         raise MeasurementError(f"only {edges.size} evaluating edges after the warm-up")
 
@@ -89,7 +89,7 @@ def measure(clocked, held, volts):
         time, vector(clocked, "top"), vector(clocked, "bot"), edges[0], edges[-1])
     figures["ref_span_mv"] = 1e3 * span
     figures["ref_cm_mv"] = 1e3 * common
-    figures.update(clock_figures(time, clock_d=clock, clock_c=vector(clocked, "clkc"), volts=volts))
+    figures.update(clock_figures(time, clock_d=clkd, clock_c=vector(clocked, "clkc"), volts=volts))
     return figures
 
 
