@@ -45,37 +45,7 @@ xcmp14 vdd 0 clkd clkc vinp vinn rp14 rn14 q14 comparator
 xcmp15 vdd 0 clkd clkc vinp vinn rp15 rn15 q15 comparator
 
 * ROUTES
-* About 150 um of wire from the gate array to each comparator, outside refnet.
-xwrp1 rp1 0 cparasitic c=20f
-xwrn1 rn1 0 cparasitic c=20f
-xwrp2 rp2 0 cparasitic c=20f
-xwrn2 rn2 0 cparasitic c=20f
-xwrp3 rp3 0 cparasitic c=20f
-xwrn3 rn3 0 cparasitic c=20f
-xwrp4 rp4 0 cparasitic c=20f
-xwrn4 rn4 0 cparasitic c=20f
-xwrp5 rp5 0 cparasitic c=20f
-xwrn5 rn5 0 cparasitic c=20f
-xwrp6 rp6 0 cparasitic c=20f
-xwrn6 rn6 0 cparasitic c=20f
-xwrp7 rp7 0 cparasitic c=20f
-xwrn7 rn7 0 cparasitic c=20f
-xwrp8 rp8 0 cparasitic c=20f
-xwrn8 rn8 0 cparasitic c=20f
-xwrp9 rp9 0 cparasitic c=20f
-xwrn9 rn9 0 cparasitic c=20f
-xwrp10 rp10 0 cparasitic c=20f
-xwrn10 rn10 0 cparasitic c=20f
-xwrp11 rp11 0 cparasitic c=20f
-xwrn11 rn11 0 cparasitic c=20f
-xwrp12 rp12 0 cparasitic c=20f
-xwrn12 rn12 0 cparasitic c=20f
-xwrp13 rp13 0 cparasitic c=20f
-xwrn13 rn13 0 cparasitic c=20f
-xwrp14 rp14 0 cparasitic c=20f
-xwrn14 rn14 0 cparasitic c=20f
-xwrp15 rp15 0 cparasitic c=20f
-xwrn15 rn15 0 cparasitic c=20f
+.include $ROOT/benches/routes.inc
 xload1 y1 q1 vdd 0 sg13g2_inv_1
 xload2 y2 q2 vdd 0 sg13g2_inv_1
 xload3 y3 q3 vdd 0 sg13g2_inv_1
