@@ -14,6 +14,12 @@ Kickback residual read in the middle of the edge
    the old one. The residual is now read where the clock starts to rise (10% of the supply), and
    a test plants a kick that begins at 30% of the edge and must read as zero.
 
+Threshold search at the end of its range
+   The first run of the common-mode threshold bench, with the first comparator, returned
+   -264.1 mV for comparator 1, exactly the end of its 16 mV search range, so the figure said
+   nothing. The search now covers 32 mV either side in 0.125 mV steps and prints saturated = 1
+   when the result lies at the end of the range.
+
 Complex .ac vectors written under one name
    ngspice's wrdata writes a complex vector as two columns under the same name, and the first
    reader kept only the imaginary part. The reader now refuses repeated names, and the benches
@@ -112,6 +118,13 @@ Slow root over 150 ps at ss_cold
    A gate 1.7 times wider meets 150 ps at ss_cold but leaves R2/R1 at 3.2 at tt and 2.1 at
    ff_hot. That wider gate (NMOS 10.2 um, PMOS 20.4 um) was taken once the ratio rules were
    set at three times R1 at tt and twice at every corner, so gateboost is not needed.
+
+Slow root over 150 ps again with the redesigned comparator (open)
+   The redesigned comparator holds 209 to 229 fF on each reference pin with the clock low
+   (compensation devices of 19/0.5 um, on while clkc is low), against about 187 fF before. On
+   the extracted refnet the slow root at ss_cold rose to 157.7 ps at tap 4 (make refnet-gate),
+   and the gate cannot widen because R2/R1 is already 2.10 at ff_hot. A smaller compensation, or
+   the gateboost rail, is the way out. Open.
 
 Reference network layout
 ------------------------

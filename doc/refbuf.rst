@@ -268,7 +268,7 @@ Start-up, 10 us ramp (ns)     ``startup``     856        874        875         
 first clock edge of the 10 us ramp two samples were written with the same time stamp, because
 ``wrdata`` prints seven digits (10 fs at 12 us). Both figures were recomputed from the same
 waveforms with ``sirocco.startup.settle_time`` after dropping the repeated sample. The bench
-must write its time with more digits before this corner counts as run by the bench.
+now writes twelve digits, and ff_wcs_hot has not been run again since.
 
 The start-up figure with the 10 us ramp is set by the bench, not by the buffer. The references
 ramp with the supply until 10 us, and the ladder follows them within a fraction of a millivolt,
@@ -297,8 +297,9 @@ What was not run
 ----------------
 
 - The ref_span and ref_cm rows of the specification are judged on the whole-converter kickback
-  bench. That bench was not run with this buffer. ``refbuf_span`` stands in for it here, with
-  the same load and clock but the inputs held at mid-scale.
+  bench, which was not run with this buffer beside the first comparator. With the redesigned
+  comparator and the extracted refnet, the signoff run of the README's results table gives
+  ref_span 320.0 to 320.2 mV and ref_cm 698.2 to 700.8 mV at the three corners.
 - No mismatch run was made on the buffer, so the 2 mV common-mode figure holds without mismatch
   only.
 - The kickback bench at ss_bcs_cold, which the design review asks for beside ref_span, was not
