@@ -203,7 +203,7 @@ module encoder_tb;
     while ($fgets(line, file) != 0) begin
       line_number++;
       if (is_blank(line)) continue;
-      status = $sscanf(line, "%h %d %s", value, model_code, rest);
+      status = $sscanf(line, "%h %h %s", value, model_code, rest);
       if (status != 2 || $isunknown(value) || value > 64'h7fff || model_code < 0 || model_code > 15)
         $fatal(1, "%s line %0d is not a word and a code: %s", path, line_number, trimmed(line));
 

@@ -52,7 +52,8 @@ def test_two_bubbles_count_as_a_failure(bench):
 
 
 @pytest.mark.parametrize("case", ["encoder_words_garbled.txt", "encoder_words_wide.txt",
-                                  "encoder_words_blank.txt", "no_such_file.txt"])
+                                  "encoder_words_decimal_code.txt", "encoder_words_blank.txt",
+                                  "no_such_file.txt"])
 def test_unreadable_words_stop_the_bench(bench, case):
     result = run(bench, f"+words={CASES / case}")
     assert result.returncode != 0
