@@ -160,9 +160,12 @@ def model_kick(pins, kick, volts, step=1e-12, repeats=5):
         volts_out = pin_response(p["r1"], p["c1"], p["r2"], p["c2"], o["c2"], np.tile(currents, (repeats, 1)), step)
         last = volts_out[-len(grid):]
         deviation[first], deviation[second] = last[:, 1], last[:, 2]
+    if edges.size == 0:
+        raise ModelError("no evaluating edge in the kick run's last stimulus period")
     differential = np.array([deviation[f"rp{k}"] - deviation[f"rn{k}"] for k in range(1, 16)])
-    residual = np.array([differential[k - 1][np.searchsorted(np.arange(len(grid)) * step, edges)].max(initial=0)
-                         if edges.size else np.nan for k in range(1, 16)])
+    # the residual of each comparator is the signed value of largest size at its edges
+    at_edges = differential[:, np.minimum(np.round(edges / step).astype(int), len(grid) - 1)]
+    residual = at_edges[np.arange(15), np.argmax(np.abs(at_edges), axis=1)]
     return differential, residual
 
 

@@ -28,16 +28,21 @@ module encoder (
   end
 
   // ENCODE
-  function automatic logic [3:0] ones(input logic [14:0] word);
-    logic [3:0] count;
-    count = '0;
-    for (int k = 0; k < 15; k++) count = count + {3'b000, word[k]};
-    return count;
-  endfunction
-
+  // On a thermometer word each code bit is an OR of edge terms, two gate levels
+  // deep, where a count of ones would need an adder tree within the period.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) code <= '0;
-    else        code <= ones(corrected);
+    else        code <= binary(corrected);
   end
+
+  function automatic logic [3:0] binary(input logic [14:0] word);
+    logic [3:0] bits;
+    bits[3] = word[7];
+    bits[2] = (word[3] & ~word[7]) | word[11];
+    bits[1] = (word[1] & ~word[3]) | (word[5] & ~word[7]) | (word[9] & ~word[11]) | word[13];
+    bits[0] = (word[0] & ~word[1]) | (word[2] & ~word[3]) | (word[4] & ~word[5]) | (word[6] & ~word[7])
+            | (word[8] & ~word[9]) | (word[10] & ~word[11]) | (word[12] & ~word[13]) | word[14];
+    return bits;
+  endfunction
 
 endmodule
