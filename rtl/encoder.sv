@@ -18,14 +18,23 @@ module encoder (
 
   // BUBBLE CORRECTION
   // Three-input majority on each bit, with ones below the bottom and zeros above the top.
-  always_comb begin
+  // It has a register stage of its own, since the kit's slow corner cannot take the
+  // correction and the encoding within one period.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) corrected <= '0;
+    else        corrected <= majority(captured);
+  end
+
+  function automatic logic [14:0] majority(input logic [14:0] word);
+    logic [14:0] voted;
     for (int k = 0; k < 15; k++) begin
       logic below, above;
-      below = (k == 0)  ? 1'b1 : captured[k - 1];
-      above = (k == 14) ? 1'b0 : captured[k + 1];
-      corrected[k] = (below & captured[k]) | (captured[k] & above) | (below & above);
+      below = (k == 0)  ? 1'b1 : word[k - 1];
+      above = (k == 14) ? 1'b0 : word[k + 1];
+      voted[k] = (below & word[k]) | (word[k] & above) | (below & above);
     end
-  end
+    return voted;
+  endfunction
 
   // ENCODE
   // On a thermometer word each code bit is an OR of edge terms, two gate levels

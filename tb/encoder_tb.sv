@@ -2,6 +2,8 @@
 
 module encoder_tb;
 
+  localparam int LATENCY = 2;  // registers after the capture register
+
   logic        clk = 1'b0;
   logic        rst_n;
   logic [14:0] therm;
@@ -78,25 +80,25 @@ module encoder_tb;
     end
   endtask
 
-  // One word enters on each clock and its code is compared two falling edges later.
+  // One word enters on each clock and its code is compared LATENCY falling edges later.
   task automatic run_words(input string set_name);
     int want;
-    for (int j = 0; j <= words.size(); j++) begin
+    for (int j = 0; j < words.size() + LATENCY; j++) begin
       @(posedge clk);
       #0.1;
       if (j < words.size()) therm = words[j];
 
       @(negedge clk);
       #0.25;
-      if (j == 0) continue;
-      want = expected[j - 1];
+      if (j < LATENCY) continue;
+      want = expected[j - LATENCY];
       compared++;
       if ($isunknown(code)) begin
         unknowns++;
-        report($sformatf("%s word %h gave code %b", set_name, words[j - 1], code));
+        report($sformatf("%s word %h gave code %b", set_name, words[j - LATENCY], code));
       end else if (want >= 0 && code !== want[3:0]) begin
         mismatches++;
-        report($sformatf("%s word %h gave code %0d, expected %0d", set_name, words[j - 1], code,
+        report($sformatf("%s word %h gave code %0d, expected %0d", set_name, words[j - LATENCY], code,
                          want));
       end
     end
