@@ -31,13 +31,15 @@ for corner in slow fast; do
     slow) liberty=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
     fast) liberty=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
-  CORNER_LIBERTY=$liberty openroad -exit -no_init -threads 2 flow/timing.tcl >"$work/timing_$corner.log" 2>&1
+  CORNER_LIBERTY=$liberty openroad -exit -no_init -threads 2 flow/timing.tcl >"$work/timing_$corner.log" 2>&1 \
+    || { echo "flow: timing at $corner failed, see $work/timing_$corner.log" >&2; exit 1; }
 done
 
 # POWER AT TYPICAL
 python3 -m sirocco.flow activity >"$work/activity.tcl"
 ACTIVITY_TCL=$work/activity.tcl TYPICAL_LIBERTY=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
-  openroad -exit -no_init -threads 2 flow/power.tcl >"$work/power.log" 2>&1
+  openroad -exit -no_init -threads 2 flow/power.tcl >"$work/power.log" 2>&1 \
+  || { echo "flow: power failed, see $work/power.log" >&2; exit 1; }
 
 python3 -m sirocco.flow figures --timing "$work/timing_slow.log" "$work/timing_fast.log" \
   --drc "$reports/5_route_drc.rpt" --route-log "$logs/5_2_route.log" --power "$work/power.log"
