@@ -92,6 +92,8 @@ plate is caught by LVS.
 
 The project needs ngspice 45, xschem, Magic, Python 3.11 with the packages in requirements.txt,
 the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine.
+The encoder's flow (`make flow`, doc/encoder_flow.rst) needs OpenROAD, Yosys with its built-in slang
+frontend, KLayout and OpenROAD-flow-scripts with the ihp-sg13g2 platform under /opt/orfs.
 `signoff` runs the benches at the corners, holds every figure to the specification's limits and
 prints a verdict. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list (signoff/pending).
@@ -106,8 +108,10 @@ make check    # signoff run on every configuration in signoff/, then the tests
 `make sim BENCH=kickback CORNER=ss_cold` runs one bench at one corner. `make layout` draws refnet
 in Magic, and `signoff run signoff/refnet.toml` checks it (DRC, LVS, extraction and its own
 rows). `make refnet-gate` runs the gate characterisation at tt, ss_cold and ff_hot
-(doc/refnet.rst). The block configurations in blocks/ hold the comparator and buffer testbenches
-and the runs outside CI (doc/runs.rst). CI runs `.ci/run`, which installs the Python packages into
+(doc/refnet.rst). `make flow` takes the encoder through the OpenROAD flow and prints its slack,
+routing violations and power, and `make encoder-power` writes that power to rtl/encoder_power.txt.
+The block configurations in blocks/ hold the comparator and buffer testbenches and the runs
+outside CI (doc/runs.rst). CI runs `.ci/run`, which installs the Python packages into
 build/venv and calls `make check`.
 
 ## Area
@@ -127,6 +131,7 @@ finger and the spacing between the taps' wells, and its length by the eighteen l
 | layout/ | the Magic script that draws refnet |
 | benches/ | ngspice decks: the whole-converter benches (ramp, sine, kickback, startup), offset, stability and the block benches |
 | blocks/ | signoff configurations for the block benches and the runs outside CI, which are not rows of the specification |
+| flow/ | the encoder's OpenROAD flow: configuration, constraints, the script that runs it and its timing and power sessions |
 | sirocco/ | measurements that read the benches' waveforms and print figures |
 | signoff/ | the configurations (quantizer and the drawn refnet), the copy of the locked limits and the pending list |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
