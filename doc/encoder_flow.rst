@@ -121,8 +121,8 @@ whose output drives nothing.
 
 ``violations`` adds the detailed router's remaining DRC violations (``5_route_drc.rpt``, checked
 against the router's last count in its log), the nets that break the antenna rule at the router's
-last ``check_antennas``, and the signal nets that have no wire in the final database. The KLayout
-DRC deck and LVS of the routed block are not run, because the flow's ``make lvs`` fails as
+last ``check_antennas``, and the signal nets that have no wire in the final database. The kit's
+KLayout DRC deck and LVS are not run on the routed block, and the flow's ``make lvs`` fails as
 installed.
 
 ``power_mw`` is the total of ``report_power`` at typical (``sg13g2_stdcell_typ_1p20V_25C``), with
@@ -160,8 +160,10 @@ rst_n to any register (max)     +0.17      +0.52
 hold, worst                     +0.65      +0.30
 =============================== ========== ==========
 
-The whole script took 3 min 0 s of wall time on two cores, 177 s of it in ORFS (detailed routing
-about 80 s). After repair the block holds 3843 um2 of cells, 45% of the core.
+The script took 3 min 0 s to 3 min 30 s of wall time on two cores in two runs, 177 to 203 s of it
+in ORFS (detailed routing about 80 s), and the bench took 3 min 30 s and 4 min 9 s in two runs of
+``signoff sim``. After repair the block holds 3843 um2
+of cells, 45% of the core.
 
 From the capture register's clock pin to the code register's D pin, through the bubble
 correction and the ones count, the path takes 3.1 ns at the slow corner, against a period of
