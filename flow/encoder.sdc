@@ -25,8 +25,9 @@ set_max_delay 1.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # CODE
-# The code is taken by a kit flip-flop on the next rising edge, half a period after launch.
-# 0.2 ns covers that register's setup time at the slow corner and the skew between the two trees.
-set_output_delay -max 0.2 -clock clk [get_ports {code[*]}]
-set_output_delay -min 0.0 -clock clk [get_ports {code[*]}]
+# The receive slice takes the code on the next falling edge, like the encoder's own registers, a
+# full period after launch. 0.2 ns covers that register's setup time at the slow corner and the
+# skew between the two trees.
+set_output_delay -max 0.2 -clock clk -clock_fall [get_ports {code[*]}]
+set_output_delay -min 0.0 -clock clk -clock_fall [get_ports {code[*]}]
 set_load 0.005 [get_ports {code[*]}] ;# 1.5 fF D pin and about 20 um of wire

@@ -237,6 +237,14 @@ for {set index 1} {$index <= $taps} {incr index} {
     port_label rn$index metal2 $nmos_n_x [lindex $rn_label($index) 0] [expr {$nmos_n_x + 1}] [lindex $rn_label($index) 1]
 }
 
+# TAP NAMES
+# The other taps are named too, so that a bench can probe them on a layout that LVS does not match.
+for {set index 1} {$index <= $taps} {incr index} {
+    if {$index == 8} continue
+    box [lindex $vdd_rail 0] {*}[lindex $tap_label($index) 0] [lindex $vdd_rail 1] [lindex $tap_label($index) 1]
+    label t$index c metal2
+}
+
 # WRITE
 select top cell
 puts "refnet bbox [box values]"

@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 from sirocco import decisions, supply, thermometer
 from sirocco.waves import MeasurementError, emit, read_wrdata, run_dir, supply_volts, vector
@@ -6,13 +7,33 @@ from sirocco.waves import MeasurementError, emit, read_wrdata, run_dir, supply_v
 WARMUP_EDGES = 8
 SAMPLES = 64
 PERIOD = 1e-9
-# The encoder is not on transistors yet, so its planned share of the total
-# power is added to the measured figure until the routed encoder's own
-# figure replaces it.
-ENCODER_BUDGET_W = 1.0e-3
+# The encoder is not on transistors in this bench, so the routed encoder's power at
+# typical, written by make encoder-power, is added to the measured figure.
+ENCODER_POWER = Path("rtl/encoder_power.txt")
 
 
-def measure(waves, volts):
+def encoder_power(path=ENCODER_POWER):
+    """Routed encoder power in watts, from its one 'power_mw = X' line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    values = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, _, value = line.partition("=")
+        if name.strip() != "power_mw":
+            raise MeasurementError(f"{path}: unexpected line {line!r}")
+        try:
+            values.append(float(value))
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable power {value.strip()!r}") from None
+    if len(values) != 1 or not 0 < values[0] < 1000:
+        raise MeasurementError(f"{path}: needs exactly one power_mw line in mW")
+    return 1e-3 * values[0]
+
+
+def measure(waves, volts, encoder_w):
     edges, inputs, words, unsure = decisions.read(waves, volts, WARMUP_EDGES)
     if len(edges) < SAMPLES:
         raise MeasurementError(f"{len(edges)} decisions, the record needs {SAMPLES}")
@@ -23,14 +44,14 @@ def measure(waves, volts):
         "codes": thermometer.distinct_codes(words),
         "bubbles": thermometer.bubbles(words, unsure),
         "power_ip_mw": 1e3 * ip_power,
-        "encoder_budget_mw": 1e3 * ENCODER_BUDGET_W,
-        "power_mw": 1e3 * (ip_power + ENCODER_BUDGET_W),
+        "encoder_mw": 1e3 * encoder_w,
+        "power_mw": 1e3 * (ip_power + encoder_w),
     }
 
 
 def main():
     try:
-        figures = measure(read_wrdata(run_dir() / "sine.txt"), supply_volts())
+        figures = measure(read_wrdata(run_dir() / "sine.txt"), supply_volts(), encoder_power())
     except MeasurementError as error:
         print(f"sine measurement failed: {error}", file=sys.stderr)
         return 1
