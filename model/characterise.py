@@ -183,6 +183,14 @@ def converter_peak(held, clocked, settle=8 * PERIOD):
     return float(max(peaks)), peaks
 
 
+def write_waveforms(path, kick, differential, step=1e-12):
+    """The model's differential reference moves over its last stimulus period, for plots."""
+    time = kick["time"][-1] - STIMULUS + step * np.arange(differential.shape[1])
+    names = "time clkd " + " ".join(f"model{k}" for k in range(1, 16))
+    columns = np.vstack([time, np.interp(time, kick["time"], kick["clkd"]), differential])
+    np.savetxt(path, columns.T, header=names, comments="", fmt="%.6e")
+
+
 def noise_sigma(table):
     density = np.interp(1e9, table["frequency"], table["inoise_spectrum"])
     return float(density * np.sqrt(1 / (2 * INTEGRATION)))
@@ -219,7 +227,9 @@ def main(argv=None):
             job.result()
 
     pins = pin_parameters(folder)
-    differential, residual = model_kick(pins, read_table(Path(folder) / "kick.txt"), volts)
+    kick = read_table(Path(folder) / "kick.txt")
+    differential, residual = model_kick(pins, kick, volts)
+    write_waveforms(Path(folder) / "model_kick.txt", kick, differential)
     model_peak = float(np.max(np.abs(differential)))
     measured_peak, _ = converter_peak(read_table(Path(folder) / "held.txt"), read_table(Path(folder) / "clocked.txt"))
     agreement = 100 * abs(model_peak - measured_peak) / measured_peak

@@ -150,3 +150,13 @@ def test_read_table_rejects_short_and_ragged_files(tmp_path):
     path.write_text("time a\n0 1\n1 2 3\n2 3\n")
     with pytest.raises(ModelError):
         read_table(path)
+
+
+def test_waveforms_written_for_plots_read_back(tmp_path):
+    from model.characterise import write_waveforms
+    differential, _ = model_kick(pins(), kick_run(charge_rp=10e-15), 1.2)
+    write_waveforms(tmp_path / "model_kick.txt", kick_run(charge_rp=10e-15), differential)
+    table = read_table(tmp_path / "model_kick.txt")
+    assert table["time"][0] == pytest.approx(6e-9)
+    assert np.min(table["model1"]) == pytest.approx(np.min(differential[0]), rel=1e-5)
+    assert np.max(np.abs(table["model8"])) == 0
