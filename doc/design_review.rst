@@ -135,9 +135,9 @@ doc/comparator.rst and doc/refbuf.rst, and from the runs in doc/refnet.rst and d
        corner) before the falling clock edge. The encoder's flow constrains the thermometer to
        arrive 350 ps after the rising edge.
      - ramp and sine at every corner; logic_slack once the encoder exists
-     - Done for the benches. The ramp and sine read each word 190 ps before the falling edge.
-       The encoder and its flow are not built, so the 350 ps arrival constraint is not in place
-       yet.
+     - Done. The ramp and sine read each word 190 ps before the falling edge, and the encoder's
+       flow constrains the thermometer to arrive 350 ps after the rising edge (flow/encoder.sdc),
+       with logic_slack met at +0.001 ns (doc/encoder_flow.rst).
    * - S2
      - The power row comes from a bench without the encoder, so a converter at 13.5 mW would pass
        while the whole quantizer draws about 14.5 mW.
@@ -145,8 +145,9 @@ doc/comparator.rst and doc/refbuf.rst, and from the runs in doc/refnet.rst and d
      - sine.power_mw adds the encoder's power to the measured figure: its 1.0 mW budget until the
        routed encoder's own figure at typical replaces it.
      - power row at tt
-     - Done. sine.power_mw adds the encoder budget of 1.0 mW until the routed encoder replaces
-       it.
+     - Done. sine.power_mw adds the routed encoder's 4.36 mW at typical, 1 GHz and the sine's
+       activity (rtl/encoder_power.txt from make encoder-power) in place of the 1.0 mW budget.
+       The power row is unmet (signoff/pending).
    * - S3
      - Fifteen signal-input devices per side kick 300 to 600 fC through 50 ohm at the evaluating
        edge, so the signal inputs dip while the comparators integrate, and a common-mode

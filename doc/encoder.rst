@@ -4,9 +4,13 @@ Encoder
 The encoder (rtl/encoder.sv) turns the fifteen comparator outputs into a 4-bit code. The
 comparators evaluate while the clock is high, so the thermometer word is captured on the falling
 edge. A three-input majority on each bit then removes single bubbles, taking ones below bit 0 and
-zeros above bit 14, and the ones of the corrected word are counted into the code register on the
-next falling edge. A word captured on one falling edge therefore appears on ``code`` after the
-following one. The reset is active low and asynchronous, and clears both registers.
+zeros above bit 14, and the corrected word is registered on the next falling edge. Its code is
+formed from the word's edge terms (each code bit is an OR of bit pairs such as ``w[3] & ~w[7]``,
+two gate levels) and registered on the falling edge after that. A word captured on one falling
+edge therefore appears on ``code`` two falling edges later. The majority has a register stage of
+its own because at the kit's slow corner the correction and a count of ones took 3.1 ns, and the
+correction and the edge terms together still missed the period by 0.39 ns
+(doc/encoder_flow.rst). The reset is active low and asynchronous, and clears all three registers.
 
 Ports
 -----
@@ -14,10 +18,10 @@ Ports
 ========== ========= =================================================================
 Port       Direction Function
 ========== ========= =================================================================
-clk        in        Encoder clock (``clkd`` of the quantizer), both registers on its falling edge
+clk        in        Encoder clock (``clkd`` of the quantizer), every register on its falling edge
 rst_n      in        Asynchronous reset, active low
 therm      in        Thermometer word, bit 0 from the lowest threshold
-code       out       Number of ones in the corrected word, 0 to 15
+code       out       Code of the corrected word, 0 to 15
 ========== ========= =================================================================
 
 Registers
@@ -27,6 +31,7 @@ Registers
 Register   Width Clock          Reset value
 ========== ===== ============== ======================================
 captured   15    falling clk    0
+corrected  15    falling clk    0
 code       4     falling clk    0
 ========== ===== ============== ======================================
 
@@ -42,7 +47,7 @@ Testbench
 ---------
 
 tb/encoder_tb.sv runs in Icarus with a 1 ns clock. One word enters on each clock and its code is
-compared two falling edges later. The expected codes come from the bench's own reference, which
+compared ``LATENCY`` (2) falling edges after its capture. The expected codes come from the bench's own reference, which
 searches for the thermometer word and the flipped bit and applies the rule above. It does not
 copy the majority logic. We drive three sets of words:
 
@@ -72,7 +77,7 @@ start in. ``code`` must read 0, and never X or Z, at each of these instants:
 - in both clock phases for 4 cycles with ``therm`` unknown, then 8 cycles with ``therm`` random
   (fixed seed) and changed in each phase,
 - at release, which is placed in the clock's low phase, and just before the first capture,
-- after the first capture, because the code register then takes the count of the cleared word,
+- after the first capture, because the later registers then take the cleared word,
 - during and after a 0.1 ns pulse that holds no clock edge, given while ``code`` reads 15, and
   after the next capture (a register that waited for the clock to clear would leave 15 at one of
   these instants),
@@ -90,7 +95,7 @@ process corner.
 Planted fault
 -------------
 
-tests/faults/bubble_neighbour.patch makes the corrector's upper input read ``captured[k + 2]`` in
+tests/faults/bubble_neighbour.patch makes the corrector's upper input read ``word[k + 2]`` in
 place of the next bit, and gives bits 13 and 14 a zero above. Every thermometer word still reads
 right, but a bubble one or two places from the edge gets the wrong code (``0017`` reads 3). The
 ``[[fault]]`` entry in signoff/quantizer.toml expects it to fail logic_bench.
@@ -98,17 +103,6 @@ right, but a bubble one or two places from the edge gets the wrong code (``0017`
 Results
 -------
 
-The bench was run directly in vvp with tests/cases/encoder_words.txt in place of the model's
-words (18 words), on the encoder and on a copy with the fault's patch applied. Each run compared
-276 words and checked 36 reset instants.
-
-=========================== ========== ================ =========== ========
-Encoder                     Mismatches Unknown outputs  Data errors Failures
-=========================== ========== ================ =========== ========
-rtl/encoder.sv              0          0                0           0
-bubble_neighbour patch      56         0                0           56
-=========================== ========== ================ =========== ========
-
-``signoff sim signoff/quantizer.toml logic`` stops in benches/logic.sh, because
-``model.words`` is not built yet. logic_bench and the fault's check stay on the pending list until
-the bench passes on the model's words.
+``signoff sim signoff/quantizer.toml logic`` on the encoder of this commit, with 1024 words of the
+model's converter (``model/params_tt.toml``), gave ``failures = 0``. The same bench on a copy with
+the fault's patch applied gave 48 failures, so the planted fault is caught by logic_bench.
