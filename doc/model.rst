@@ -35,9 +35,9 @@ R1, R2          .ac at 10 MHz with 1 A into each of the 30 pins of the extracted
                 in reset: R1 is the tap's voltage, R2 the pin's less the tap's.
 C2              The same runs at 1 GHz: the current that does not cross the (resistive) gate
                 charges C2.
-C1              The same runs at 3 GHz, with the other pin's branch taken out. At that frequency
-                the neighbouring taps are within a 25 ohm segment, so C1 reads 520 to 920 fF, about
-                four to six times the tap's MIM. It is the capacitance the tap presents to a kick.
+C1              The refnet netlist: the tap's MIM (the kit's 1.5 fF/um2 and 40 aF/um of perimeter)
+                and every extracted capacitor on the tap's net, counted as if to ground, 176 to
+                178 fF. The n-well's junction is not in the extraction (doc/refnet.rst).
 Kick current    Fifteen comparators on the clock buffer, reference pins held at their tap levels
                 by sources with ammeters, input toggling between -300 and +300 mV each period.
                 One stimulus period (two clock periods) is repeated until the network is periodic.

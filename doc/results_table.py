@@ -6,6 +6,15 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
+# where each bench's figure comes from
+SOURCES = {
+    "model": "model, from block runs with extracted refnet",
+    "logic": "RTL in Icarus",
+    "flow": "routed encoder, OpenROAD",
+    "kick_compare": "schematic, extracted refnet against a schematic MIM ladder",
+}
+TRANSISTORS = "schematic, extracted refnet"
+
 
 def limit_text(row):
     parts = []
@@ -27,8 +36,8 @@ def main(values_path, configuration="signoff/quantizer.toml"):
         corner = record["where"].split(",")[0].strip()
         figures[(record["row"], corner)] = record["value"]
 
-    print("| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Source |")
+    print("|---|---|---|---|---|---|---|---|")
     for name, row in benches.items():
         cells = []
         for corner in CORNERS:
@@ -36,8 +45,10 @@ def main(values_path, configuration="signoff/quantizer.toml"):
             cells.append(f"{float(value):.4g}" if value not in (None, "") else "")
         if not any(cells):
             continue
-        print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} "
-              f"| {row['figure'].split('.')[0]} |")
+        bench = row["figure"].split(".")[0]
+        stretch = " (stretch)" if row.get("stretch") else ""
+        print(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} "
+              f"| {bench} | {SOURCES.get(bench, TRANSISTORS)} |")
 
 
 if __name__ == "__main__":

@@ -94,7 +94,7 @@ def offset_sigma(devices):
 
 
 def pin_parameters(folder):
-    """R1, R2 and C2 of each pin, then C1 of each tap, from the small-signal pin runs."""
+    """R1, R2 and C2 of each pin, from the small-signal pin runs."""
     pins = {}
     for pin in [f"rp{k}" for k in range(1, 16)] + [f"rn{k}" for k in range(1, 16)]:
         table = read_table(Path(folder) / f"ac_{pin}.txt")
@@ -110,28 +110,54 @@ def pin_parameters(folder):
         # the gate is resistive, so what does not cross it charges C2
         gate = (pin_volts[mid] - tap_volts[mid]) / r2
         c2 = float(((1 - gate) / pin_volts[mid]).imag / (2 * np.pi * frequency[mid]))
-        high = int(np.argmin(np.abs(frequency - 3e9)))
-        gate_high = (pin_volts[high] - tap_volts[high]) / r2
+        if not np.isfinite(c2) or c2 <= 0:
+            raise ModelError(f"{pin}: C2 out of range ({c2})")
         k = int(pin[2:])
-        tap = k if pin.startswith("rp") else 16 - k
-        pins[pin] = dict(tap=tap, r1=r1, r2=r2, c2=c2, omega=2 * np.pi * frequency[high],
-                         tap_admittance=gate_high / tap_volts[high])
-    taps = {}
-    for tap in range(1, 16):
-        first, second = f"rp{tap}", f"rn{16 - tap}"
-        values = []
-        for this, other in ((first, second), (second, first)):
-            p, o = pins[this], pins[other]
-            branch = 1 / (o["r2"] + 1 / (1j * p["omega"] * o["c2"]))
-            values.append(((p["tap_admittance"] - 1 / p["r1"] - branch) / (1j * p["omega"])).real)
-        taps[tap] = float(np.mean(values))
-    for pin in pins.values():
-        pin["c1"] = taps[pin["tap"]]
-        for name in ("r1", "r2", "c1", "c2"):
-            if not np.isfinite(pin[name]) or pin[name] <= 0:
-                raise ModelError(f"tap {pin['tap']}: {name} out of range ({pin[name]})")
-        del pin["omega"], pin["tap_admittance"]
+        pins[pin] = dict(tap=k if pin.startswith("rp") else 16 - k, r1=r1, r2=r2, c2=c2)
     return pins
+
+
+def tap_capacitance(netlist):
+    """C1 of each tap from the refnet netlist: its MIM and every capacitor on the tap's net.
+
+    The MIM follows the kit's 1.5 fF/um2 and 40 aF/um of perimeter. Coupling capacitors are
+    counted as if to ground.
+    """
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt refnet .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ModelError(f"{netlist}: no refnet subcircuit")
+    total = {tap: 0.0 for tap in range(1, 16)}
+    plates = {tap: 0 for tap in range(1, 16)}
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", "+", ".")):
+            continue
+        if "cap_cmim" in fields:
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            try:
+                width, length = (float(values[key].rstrip("u")) for key in ("w", "l"))
+            except (KeyError, ValueError):
+                raise ModelError(f"{netlist}: cannot read the size of {fields[0]}") from None
+            value = (1.5 * width * length + 0.04 * 2 * (width + length)) * 1e-15
+            nodes = fields[1:3]
+        elif fields[0][0] in "Cc" and len(fields) >= 4:
+            try:
+                value = float(fields[3])
+            except ValueError:
+                raise ModelError(f"{netlist}: cannot read capacitor {fields[0]}") from None
+            nodes = fields[1:3]
+        else:
+            continue
+        for node in nodes:
+            match = re.fullmatch(r"t(\d+)", node)
+            if match and int(match.group(1)) in total:
+                total[int(match.group(1))] += value
+                plates[int(match.group(1))] += "cap_cmim" in fields
+    missing = [tap for tap, count in plates.items() if count != 1]
+    if missing:
+        raise ModelError(f"{netlist}: taps {missing} do not carry exactly one MIM")
+    return total
 
 
 def rising_edges(time, clock, level):
@@ -227,6 +253,9 @@ def main(argv=None):
             job.result()
 
     pins = pin_parameters(folder)
+    capacitance = tap_capacitance(netlist)
+    for values in pins.values():
+        values["c1"] = capacitance[values["tap"]]
     kick = read_table(Path(folder) / "kick.txt")
     differential, residual = model_kick(pins, kick, volts)
     write_waveforms(Path(folder) / "model_kick.txt", kick, differential)

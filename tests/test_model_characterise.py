@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.characterise import (ModelError, comparator_devices, converter_peak, model_kick, offset_sigma,
-                                pin_parameters, read_table, rising_edges)
+                                pin_parameters, read_table, rising_edges, tap_capacitance)
 
 R1, C1, R2, C2 = 30.0, 600e-15, 310.0, 220e-15
 
@@ -28,14 +28,45 @@ def test_pin_parameters_recover_a_known_network(tmp_path):
     assert pins["rp5"]["r1"] == pytest.approx(R1, rel=0.01)
     assert pins["rp5"]["r2"] == pytest.approx(R2, rel=0.01)
     assert pins["rn9"]["c2"] == pytest.approx(C2, rel=0.05)
-    assert pins["rn9"]["c1"] == pytest.approx(C1, rel=0.05)
 
 
-def test_pin_parameters_tell_c1_from_c2(tmp_path):
-    write_pin_runs(tmp_path, c1=C2, c2=C1)
+def test_pin_parameters_tell_r1_from_r2(tmp_path):
+    write_pin_runs(tmp_path, r1=R2, r2=R1)
     pins = pin_parameters(tmp_path)
-    assert pins["rp2"]["c2"] == pytest.approx(C1, rel=0.05)
-    assert pins["rp2"]["c1"] == pytest.approx(C2, rel=0.1)
+    assert pins["rp2"]["r1"] == pytest.approx(R2, rel=0.01)
+    assert pins["rp2"]["r2"] == pytest.approx(R1, rel=0.02)
+
+
+REFNET = """* cells
+.subckt refnet vdd vss top bot t8 rp1 rn15
+{plates}
+Cw1 t1 vss 12f
+Cw2 rp1 t1 5e-15
+Cw3 t2 t3 1e-15
+.ends
+"""
+
+
+def test_tap_capacitance_adds_the_mim_and_the_wires(tmp_path):
+    plates = "\n".join(f"X{j} t{j} vss cap_cmim l=9.9u w=9.9u" for j in range(1, 16))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(REFNET.format(plates=plates).replace("12f", "12e-15"))
+    capacitance = tap_capacitance(netlist)
+    mim = (1.5 * 9.9 * 9.9 + 0.04 * 4 * 9.9) * 1e-15
+    assert capacitance[1] == pytest.approx(mim + 17e-15)
+    assert capacitance[3] == pytest.approx(mim + 1e-15)
+    assert capacitance[8] == pytest.approx(mim)
+
+
+def test_tap_without_its_mim_fails(tmp_path):
+    plates = "\n".join(f"X{j} t{j} vss cap_cmim l=9.9u w=9.9u" for j in range(1, 15))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(REFNET.format(plates=plates).replace("12f", "12e-15"))
+    with pytest.raises(ModelError):
+        tap_capacitance(netlist)
+    netlist.write_text(REFNET.format(plates=plates + "\nX15 t15 vss cap_cmim l=9.9u w=9.9u"))
+    with pytest.raises(ModelError):
+        tap_capacitance(netlist)
 
 
 def test_missing_or_garbled_pin_run_fails(tmp_path):
