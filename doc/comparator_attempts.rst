@@ -184,6 +184,79 @@ Charge balance
 No attempt was made on the charge balance. It depends on the tail stopping before the input
 devices reach triode, and none of the decision attempts above achieved that.
 
+Large-signal speed of the StrongARM
+-----------------------------------
+
+Hand runs of comparator_decision, with the first cut and with sizings of it, looked for what sets
+the decision time at ss_cold. Each sizing was first screened with 50 mV or 100 mV of overdrive at
+comparator 1's levels, where a decision should be far faster than for 4 mV.
+
+============================================ =========== ================
+Overdrive, decision at (hand runs)           tt, ps      ss_cold, ps
+============================================ =========== ================
+100 mV, first cut, comparator 8's levels     not run     434 and 517
+50 mV, first cut                             295 and 345 470, none falling
+100 mV, no stop, 32 um tail, 2 um SR latch   265 and 294 401 and 627
+50 mV, SR latch at 2 um, detector NMOS 2 um  310 and 361 496 and 547
+============================================ =========== ================
+
+Even 100 mV takes 400 ps or more at ss_cold, so the limit is the large-signal path, not the
+regeneration from a small difference. The waveforms at ss_cold show four parts of it:
+
+- The tail starts late. ``run`` is only 0.6 to 0.8 V at the edge, because the detector's 0.5 um
+  NMOS and the NOR recover slowly from the previous decision, so the stacked tail takes about
+  100 ps to fall to 0.22 V.
+- The input devices act as switches. ``da`` and ``db`` fall from 1.15 V to 0.2 V within about
+  60 ps, and with 100 mV in, the outputs are only about 50 mV apart when they reach their common
+  level. At comparator 1 the reference pins dip by 60 to 180 mV as the input devices turn on
+  (``vrefn`` by 107 mV at ss_cold, before ``clkc`` rises), against 15 to 55 mV on the signal
+  pins, which takes most of a 100 mV overdrive.
+- The latch slews. Both outputs settle near 0.45 to 0.55 V with ``da`` and ``db`` at ground. At
+  1.08 V and 0 C the winning NMOS has about 0.2 V of gate drive and the latch PMOS are nearly
+  off, so the winner takes about 160 ps to fall from 0.5 V to 0.15 V.
+- The output path is slow. The detectors switch only below about 0.58 V, and from the winning
+  output at 0.3 V to ``q`` takes 145 to 155 ps.
+
+The threshold of the lv devices against length explains the third point (constant-current
+threshold, 100 nA x W / L, DC runs):
+
+=========== ======= ======= ======= ======= ======= =======
+Length, um  0.13    0.18    0.25    0.35    0.5     1.0
+=========== ======= ======= ======= ======= ======= =======
+NMOS, tt    0.389   0.329   0.283   0.250   0.226   0.195
+NMOS, ss    0.473   0.412   0.364   0.329   0.302   0.267
+PMOS, tt    0.404   0.396   0.385   0.374   0.365   0.353
+PMOS, ss    0.499   0.471   0.452   0.439   0.429   0.418
+=========== ======= ======= ======= ======= ======= =======
+
+(ss here is ss_cold, 1.08 V and 0 C.) With NMOS at L = 0.25 um and PMOS at 0.13 um the two
+thresholds add to about 0.84 V at ss_cold, leaving some 0.24 V of drive to share at a common
+level near half the supply.
+
+Sizings tried in hand runs, none of which brought a 4 mV decision near 310 ps at ss_cold:
+
+- Low-threshold detectors (0.5 um PMOS, 1 um NMOS): the detector output rose over 200 ps through
+  its 0.5 um PMOS, and at tt the trips moved to +37.7 and -101.8 mV with 485 ps decisions.
+- Short latch devices (NMOS 8/0.13 or 6/0.13 um, PMOS 4/0.13 or 6/0.13 um): latch NMOS gain
+  0.72 to 0.75, decisions 481 to 489 ps at tt with the low-threshold detectors.
+- A stronger tail, ``MTAIL`` 32 um and ``MSTOP`` 48 um, with 1 um detector NMOS and the clock
+  buffer's replica resized to keep the trip near zero: 4 mV decisions of 318 and 373 ps at tt,
+  477 and 490 ps at ss_cold and 204 and 397 ps at ff_hot, trips of +7.2 mV (tt), +4.1 and
+  -66.1 mV (ss_cold) and +8.4 mV (ff_hot), but a latch NMOS gain of 0.66 and 24% more charge a
+  cycle (627 fC). It is the fastest sizing found and was not adopted, because it misses every
+  figure it was meant to meet and costs power.
+- A tail gated by a local AND of the clock and ``run``: the gate delayed the tail by about
+  120 ps.
+- A cross-coupled PMOS pair on ``da`` and ``db``: both drains still fall together, so it only
+  added load (10 to 70 ps slower).
+- Tail and drains precharged one threshold below the supply: the output reset became slow and
+  ``run`` was not high at the next edge.
+- Compensation driven from a local inverter on the tail: the tail stops at 0.2 to 0.25 V, so the
+  inverter switched 80 to 180 ps after ``clkd``, no earlier than ``clkc``, and the trip moved
+  beyond 20 mV.
+- Replica sizes in the clock buffer moved the trip at tt from +74 to +7 to -101 mV, which
+  confirms that ``clkc``'s timing against the tail sets most of the trip.
+
 Double-tail comparator
 ----------------------
 

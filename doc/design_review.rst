@@ -161,6 +161,7 @@ doc/comparator.rst and doc/refbuf.rst, and from the runs in doc/refnet.rst and d
      - Done. All four inputs carry compensation, counted in the clock power, and the kickback
        bench prints the common-mode difference over the integration phase (10.7, 5.4 and 22.2
        mV at tt, ss_cold and ff_hot, open against its row).
+
 Review of the first circuit
 ---------------------------
 

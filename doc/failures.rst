@@ -183,7 +183,11 @@ Latch threshold sum at ss_cold
    outputs stalled near mid-rail at 1.08 V. L = 0.5 um lowers the sum to about 0.78 V, but the
    latch still regenerates with a time constant near 160 ps there. The redesigned comparator
    (latch L = 0.25 um) makes no falling 4 mV decision within 2 ns at ss_cold on its block
-   testbench. Open.
+   testbench. Hand runs of further sizings, the fastest with a 32 um tail and a 48 um stop
+   device, still took 477 and 490 ps at ss_cold for 4 mV, and 400 ps or more for 100 mV,
+   because the tail starts late, the input pair switches ``da`` and ``db`` to ground within
+   60 ps, the latch slews from a common level near 0.5 V and the detectors switch only below
+   0.58 V (doc/comparator_attempts.rst, Large-signal speed of the StrongARM). Open.
 
 Weak output reset at ss_cold
    2 um reset devices left an output 26 mV low at the next edge at ss_cold, so decisions
