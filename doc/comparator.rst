@@ -197,3 +197,19 @@ Open points
 - The attempts made on these points, with their figures, are in ``doc/comparator_attempts.rst``.
 - The sine loses codes at tt and ss_cold through the slow decisions above, and the power row is
   24.8 mW against 14 mW.
+
+Trip row and planted fault
+--------------------------
+
+The trip bench (benches/trip.sp, in signoff/quantizer.toml) runs one comparator at comparator 1's
+levels with its tap and input sources and searches its rising trip point alone, in about 50 s.
+The project row comparator_trip_tt holds it within the specification's 0.3 LSB (12 mV) at tt,
+where it reads -3.2 mV. It guards the comparator's own share of threshold_error while that row
+is open at every corner.
+
+The planted fault tests/faults/input_minimum_length.patch draws ``MINN`` at 0.13 um in place of
+0.5 um. At comparator 1 ``MINN`` sits at 0.84 V and carries most of side B's current, so its
+shorter channel moves the trip to +48.7 mV at tt (hand run of the patched copy with
+``signoff sim signoff/quantizer.toml trip``), and comparator_trip_tt fails. The same length on
+``MINP``, at 0.56 V there, moved the trip by only 7 mV. The plan named offset_sigma for this
+fault, but that row is unmet at 8.52 mV, so it has no passing figure to fail.
