@@ -32,7 +32,7 @@ def transfer(spec, out):
     figure, (curve, errors) = plt.subplots(1, 2, figsize=(9, 3.4))
     ideal = (np.arange(1, 16) - 8) * LSB_MV
     for corner in CORNERS:
-        figures = printed(spec / "ramp" / corner / "run.log")
+        figures = printed(spec / "ramp" / corner / "post.log")
         levels = np.array([figures[f"threshold{k}_mv"] for k in range(1, 16)])
         steps = np.concatenate([[-340], np.repeat(levels, 2), [340]])
         codes = np.concatenate([[0], np.repeat(np.arange(16), 2)[1:-1], [15]])

@@ -12,7 +12,10 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed encoder, OpenROAD",
     "kick_compare": "schematic, extracted refnet against a schematic MIM ladder",
+    "offset": "schematic, one comparator, 30 fixed-seed mismatch samples",
+    "trip": "schematic, one comparator",
 }
+ROW_SOURCES = {"power": "schematic, extracted refnet, plus the routed encoder at typical"}
 TRANSISTORS = "schematic, extracted refnet"
 
 
@@ -48,7 +51,7 @@ def main(values_path, configuration="signoff/quantizer.toml"):
         bench = row["figure"].split(".")[0]
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} "
-              f"| {bench} | {SOURCES.get(bench, TRANSISTORS)} |")
+              f"| {bench} | {ROW_SOURCES.get(name, SOURCES.get(bench, TRANSISTORS))} |")
 
 
 if __name__ == "__main__":

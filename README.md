@@ -22,7 +22,7 @@ registers the thermometer as a 4-bit code.
                  +----v---------------v----+        +----------------------+
                  | refnet (drawn):          |--rp-->| comparator 1..15     |
                  | 16 x 25 ohm rsil,        |--rn-->| four-input StrongARM |--q1..q15--> encoder
-                 | 15 x 148.6 fF MIM,       |       | precharged tail,     |             (later)
+                 | 15 x 148.6 fF MIM,       |       | precharged tail,     |             (RTL, routed)
                  | 30 transmission gates    |       | self-timed stop,     |
                  +--------------------------+       | compensation on clkc,|
    vinp, vinn --------------------------------------->| NAND SR latch        |
@@ -36,7 +36,8 @@ The clock's rising edge starts evaluation, and the encoder captures the thermome
 falling edge. Every comparator input carries a compensation device of the input device's type and
 length, driven by clkc, whose edges the clock buffer times from a replica of the comparator tail
 so that the kick of each edge is cancelled where it arises. The blocks are described in
-doc/refbuf.rst, doc/refnet.rst and doc/comparator.rst.
+doc/refbuf.rst, doc/refnet.rst, doc/comparator.rst, doc/encoder.rst and doc/encoder_flow.rst,
+the behavioural model in doc/model.rst, and the whole quantizer in the datasheet, doc/datasheet.md.
 
 ## Ports
 
@@ -49,39 +50,55 @@ doc/refbuf.rst, doc/refnet.rst and doc/comparator.rst.
 | clk | in | 1 GHz clock |
 | clkd | out | buffered clock for the encoder register |
 | q1 ... q15 | out | thermometer, q_k high when the input exceeds threshold k |
+| rst_n, code[3:0] | in, out | the encoder's reset (active low) and registered code |
 
 ## Results
 
 The table below is printed by `python3 doc/results_table.py build/signoff/quantizer/spec/values.csv`
-from `signoff run signoff/quantizer.toml`, run on 2026-12-21 on the circuits of this commit. Every
-figure comes from ngspice on the schematics of refbuf, comparator and clkbuf with refnet as its
-extracted layout (capacitance only), and offset_sigma from 30 fixed-seed mismatch samples. The
-verdict is SIGNOFF OPEN: function_tt, monotone_tt, function, ref_span, ref_cm, pm_diff, pm_cm and
-startup are met, and every other row is on the pending list with its reason. The model, logic and
-flow rows are not measured yet, because the model and the encoder are not built. The power row
-adds the encoder's 1.0 mW budget to the measured 23.8 mW. Of the measured power the reference
-buffer with its ladder takes 4.1 mW, the clock buffer 11.1 mW and each comparator 0.57 mW (block
-testbenches, doc/refbuf.rst and doc/comparator.rst).
+from `signoff run signoff/quantizer.toml`, run on 2026-12-21 on the circuits, RTL and model of
+this commit. Every transistor figure comes from ngspice on the schematics of refbuf, comparator
+and clkbuf with refnet as its extracted layout (capacitance only), offset_sigma from 30
+fixed-seed mismatch samples, the model rows from the behavioural model characterised in the same
+run, logic_bench from Icarus and the flow rows from the routed encoder. The verdict is SIGNOFF
+OPEN: every row that fails is on the pending list with its reason. The power row adds the routed
+encoder's 4.36 mW at typical (rtl/encoder_power.txt) to the 23.8 mW measured on the sine bench. Of
+the measured power the reference buffer with its ladder takes 4.1 mW, the clock buffer 11.1 mW and
+each comparator 0.57 mW (block testbenches, doc/refbuf.rst and doc/comparator.rst).
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| cm_difference | <= 2.9 | mV | 2.361 | 2.656 | 8.402 | kickback |
-| cm_difference_integration | <= 2.9 | mV | 10.73 | 5.445 | 22.21 | kickback |
-| function_tt | >= 16 |  | 16 |  |  | ramp |
-| monotone_tt | <= 0 |  | 0 |  |  | ramp |
-| function | >= 16 |  | 16 | 16 | 16 | ramp |
-| monotone | <= 0 |  | 0 | 0 | 9 | ramp |
-| sine_function | >= 16 |  | 12 | 14 | 16 | sine |
-| sine_monotone | <= 0 |  | 54 | 0 | 6 | sine |
-| threshold_error | <= 0.3 | LSB | 0.65 | 0.35 | 0.55 | ramp |
-| kickback_residual | <= 4 | mV | 2.106 | 4.647 | 1.46 | kickback |
-| offset_sigma | <= 4 | mV | 8.519 |  |  | offset |
-| ref_span | >= 315.2 and <= 324.8 | mV | 320.2 | 320.1 | 320 | kickback |
-| ref_cm | >= 690 and <= 710 | mV | 699.6 | 700.8 | 698.2 | kickback |
-| pm_diff | >= 55 | deg | 72.46 | 72.53 | 73.64 | stability |
-| pm_cm | >= 50 | deg | 59.11 | 63 | 56.52 | stability |
-| startup | <= 2000 | ns | 866.7 | 853.9 | 886.4 | startup |
-| power | <= 14 | mW | 24.78 |  |  | sine |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| cm_difference | <= 2.9 | mV | 2.361 | 2.656 | 8.402 | kickback | schematic, extracted refnet |
+| cm_difference_integration | <= 2.9 | mV | 10.73 | 5.445 | 22.21 | kickback | schematic, extracted refnet |
+| kickback_residual_tt | <= 4 | mV | 2.106 |  |  | kickback | schematic, extracted refnet |
+| model_residual | <= 4 | mV | 0.392 |  |  | model | model, from block runs with extracted refnet |
+| function_tt | >= 16 |  | 16 |  |  | ramp | schematic, extracted refnet |
+| monotone_tt | <= 0 |  | 0 |  |  | ramp | schematic, extracted refnet |
+| function | >= 16 |  | 16 | 16 | 16 | ramp | schematic, extracted refnet |
+| monotone | <= 0 |  | 0 | 0 | 9 | ramp | schematic, extracted refnet |
+| sine_function | >= 16 |  | 12 | 14 | 16 | sine | schematic, extracted refnet |
+| sine_monotone | <= 0 |  | 54 | 0 | 6 | sine | schematic, extracted refnet |
+| threshold_error | <= 0.3 | LSB | 0.65 | 0.35 | 0.55 | ramp | schematic, extracted refnet |
+| kickback_residual | <= 4 | mV | 2.106 | 4.647 | 1.46 | kickback | schematic, extracted refnet |
+| offset_sigma | <= 4 | mV | 8.519 |  |  | offset | schematic, one comparator, 30 fixed-seed mismatch samples |
+| ref_span | >= 315.2 and <= 324.8 | mV | 320.2 | 320.1 | 320 | kickback | schematic, extracted refnet |
+| ref_cm | >= 690 and <= 710 | mV | 699.6 | 700.8 | 698.2 | kickback | schematic, extracted refnet |
+| pm_diff | >= 55 | deg | 72.46 | 72.53 | 73.64 | stability | schematic, extracted refnet |
+| pm_cm | >= 50 | deg | 59.11 | 63 | 56.52 | stability | schematic, extracted refnet |
+| startup | <= 2000 | ns | 866.7 | 853.9 | 886.4 | startup | schematic, extracted refnet |
+| power | <= 14 | mW | 28.14 |  |  | sine | schematic, extracted refnet, plus the routed encoder at typical |
+| model_agreement | <= 25 | % | 10.94 |  |  | model | model, from block runs with extracted refnet |
+| logic_bench | <= 0 |  | 0 |  |  | logic | RTL in Icarus |
+| logic_slack | >= 0 | ns | 0.0013 |  |  | flow | routed encoder, OpenROAD |
+| logic_route | <= 0 |  | 0 |  |  | flow | routed encoder, OpenROAD |
+| sndr (stretch) | >= 24 | dB | 25.33 |  |  | model | model, from block runs with extracted refnet |
+
+The stretch row kickback_vs_mim comes from the kick_compare bench, which runs the kickback bench on
+refnet and on a schematic ladder whose fifteen 357 fF MIMs take refnet's drawn area, with the pins
+wired straight to the taps (cells/refnet_mim.spice). At tt the residual was 2.11 mV on refnet and
+1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5 (`signoff sim signoff/quantizer.toml
+kick_compare --corner tt`). The project rows comparator_trip_tt, kickback_residual_tt and
+model_residual hold at typical what their specification rows cannot yet hold at every corner, and
+they carry the planted circuit faults.
 
 signoff/refnet.toml, the drawn reference network on its own, passes: DRC clean, LVS matched, and
 its gate ratio rows (R2 at least three times R1 at tt and twice at every corner, tap 8) at 3.16 at
@@ -90,7 +107,8 @@ plate is caught by LVS.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, Python 3.11 with the packages in requirements.txt,
+The project needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3.11 with the packages in
+requirements.txt (matplotlib only for the datasheet's plots),
 the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine.
 The encoder's flow (`make flow`, doc/encoder_flow.rst) needs OpenROAD, Yosys with its built-in slang
 frontend, KLayout and OpenROAD-flow-scripts with the ihp-sg13g2 platform under /opt/orfs.
@@ -109,7 +127,10 @@ make check    # signoff run on every configuration in signoff/, then the tests
 in Magic, and `signoff run signoff/refnet.toml` checks it (DRC, LVS, extraction and its own
 rows). `make refnet-gate` runs the gate characterisation at tt, ss_cold and ff_hot
 (doc/refnet.rst). `make flow` takes the encoder through the OpenROAD flow and prints its slack,
-routing violations and power, and `make encoder-power` writes that power to rtl/encoder_power.txt.
+routing violations and power, and `make encoder-power` writes that power to rtl/encoder_power.txt,
+which the sine bench adds to its power row. `make model-params` characterises the blocks at tt and
+writes the model's parameters to model/params_tt.toml, which `python3 -m model.words` reads.
+`PYTHONPATH=. python3 doc/datasheet_plots.py` draws the datasheet's plots from a `signoff run`.
 The block configurations in blocks/ hold the comparator and buffer testbenches and the runs
 outside CI (doc/runs.rst). CI runs `.ci/run`, which installs the Python packages into
 build/venv and calls `make check`.
@@ -131,11 +152,14 @@ finger and the spacing between the taps' wells, and its length by the eighteen l
 | layout/ | the Magic script that draws refnet |
 | benches/ | ngspice decks: the whole-converter benches (ramp, sine, kickback, startup), offset, stability and the block benches |
 | blocks/ | signoff configurations for the block benches and the runs outside CI, which are not rows of the specification |
+| rtl/ | the encoder's SystemVerilog and its routed power figure |
+| tb/ | the encoder's self-checking Icarus testbench with its reset test |
 | flow/ | the encoder's OpenROAD flow: configuration, constraints, the script that runs it and its timing and power sessions |
+| model/ | the behavioural model, its characterising command bench and its parameters at tt |
 | sirocco/ | measurements that read the benches' waveforms and print figures |
 | signoff/ | the configurations (quantizer and the drawn refnet), the copy of the locked limits and the pending list |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | block notes (refbuf, refnet, comparator), design review, design failures, runs outside CI, and the scripts that draw the layout picture and the results table |
+| doc/ | the datasheet, block notes (refbuf, refnet, comparator, encoder, flow, model), design review, design failures, runs outside CI, and the scripts that draw the plots and the results table |
 
 ## Run times
 

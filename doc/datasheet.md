@@ -36,11 +36,71 @@ within the startup row's time with supply ramps of 100 ns and 10 us (doc/refbuf.
 
 ## Performance
 
-RESULTS
+Every row of the specification, and the project's own rows, from `signoff run
+signoff/quantizer.toml` on 2026-12-21 at the commit of this datasheet. Transistor figures are
+ngspice on the schematics of refbuf, comparator and clkbuf with refnet as its extracted layout
+(capacitance only). The verdict is SIGNOFF OPEN: the rows that fail are listed, with their
+reasons and attempts, in signoff/pending and doc/failures.rst.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| cm_difference | <= 2.9 | mV | 2.361 | 2.656 | 8.402 | kickback | schematic, extracted refnet |
+| cm_difference_integration | <= 2.9 | mV | 10.73 | 5.445 | 22.21 | kickback | schematic, extracted refnet |
+| kickback_residual_tt | <= 4 | mV | 2.106 |  |  | kickback | schematic, extracted refnet |
+| model_residual | <= 4 | mV | 0.392 |  |  | model | model, from block runs with extracted refnet |
+| function_tt | >= 16 |  | 16 |  |  | ramp | schematic, extracted refnet |
+| monotone_tt | <= 0 |  | 0 |  |  | ramp | schematic, extracted refnet |
+| function | >= 16 |  | 16 | 16 | 16 | ramp | schematic, extracted refnet |
+| monotone | <= 0 |  | 0 | 0 | 9 | ramp | schematic, extracted refnet |
+| sine_function | >= 16 |  | 12 | 14 | 16 | sine | schematic, extracted refnet |
+| sine_monotone | <= 0 |  | 54 | 0 | 6 | sine | schematic, extracted refnet |
+| threshold_error | <= 0.3 | LSB | 0.65 | 0.35 | 0.55 | ramp | schematic, extracted refnet |
+| kickback_residual | <= 4 | mV | 2.106 | 4.647 | 1.46 | kickback | schematic, extracted refnet |
+| offset_sigma | <= 4 | mV | 8.519 |  |  | offset | schematic, one comparator, 30 fixed-seed mismatch samples |
+| ref_span | >= 315.2 and <= 324.8 | mV | 320.2 | 320.1 | 320 | kickback | schematic, extracted refnet |
+| ref_cm | >= 690 and <= 710 | mV | 699.6 | 700.8 | 698.2 | kickback | schematic, extracted refnet |
+| pm_diff | >= 55 | deg | 72.46 | 72.53 | 73.64 | stability | schematic, extracted refnet |
+| pm_cm | >= 50 | deg | 59.11 | 63 | 56.52 | stability | schematic, extracted refnet |
+| startup | <= 2000 | ns | 866.7 | 853.9 | 886.4 | startup | schematic, extracted refnet |
+| power | <= 14 | mW | 28.14 |  |  | sine | schematic, extracted refnet, plus the routed encoder at typical |
+| model_agreement | <= 25 | % | 10.94 |  |  | model | model, from block runs with extracted refnet |
+| logic_bench | <= 0 |  | 0 |  |  | logic | RTL in Icarus |
+| logic_slack | >= 0 | ns | 0.0013 |  |  | flow | routed encoder, OpenROAD |
+| logic_route | <= 0 |  | 0 |  |  | flow | routed encoder, OpenROAD |
+| sndr (stretch) | >= 24 | dB | 25.33 |  |  | model | model, from block runs with extracted refnet |
+
+Stretch row kickback_vs_mim: 1.74 at tt (limit 0.5), residual 2.11 mV on refnet against 1.21 mV on
+a schematic MIM-decoupled ladder of equal area (kick_compare bench, run by
+`signoff sim signoff/quantizer.toml kick_compare --corner tt`).
+
+The rows met at every corner are the ramp's function, the reference span and common mode, both
+phase margins, start-up, the model's agreement and the encoder's bench, slack and routing. The
+comparator is the open block: its 4 mV decision takes about 400 ps at tt against the 310 ps
+capture instant and more at ss_cold, its offset sigma is 8.52 mV at comparator 1, its
+compensation does not balance each edge to a thirtieth, and the quantizer draws 28.1 mW against
+14 mW. doc/comparator_attempts.rst records the attempts and the causes found.
 
 ## Plots
 
-PLOTS
+The plots are drawn by `PYTHONPATH=. python3 doc/datasheet_plots.py` from the bench folders of the
+same `signoff run`.
+
+![Transfer curve and threshold errors](datasheet_transfer.png)
+
+Transfer curve and threshold error of each comparator from the ramp at tt, ss_cold and ff_hot
+(schematic, extracted refnet). The grey band is the 0.3 LSB limit.
+
+![Reference inputs around the evaluating edges](datasheet_edge.png)
+
+Differential reference at comparator 1 over one stimulus period of the input toggling full
+scale, clocked against held: the whole converter with the extracted refnet (model bench's
+converter run) and the model's prediction from the same run's block characterisation, tt.
+
+![Reference buffer loop gain and phase](datasheet_loop.png)
+
+Differential and common-mode loop gain of the reference buffer with refnet and the comparators'
+reference inputs as load, at tt, ss_cold and ff_hot (stability bench, schematic with extracted
+refnet).
 
 ## Area
 
@@ -53,7 +113,18 @@ buffer are not drawn.
 
 ## Power
 
-POWER
+Total power at tt on the near-Nyquist sine is 28.1 mW against the 14 mW limit (power row, open).
+
+| Part | Power at tt | Source |
+|---|---|---|
+| Reference buffer and ladder | 4.12 mW | refbuf_span block testbench, clock running |
+| Clock buffer with tails and compensation | 11.1 mW | comparator_clock block testbench |
+| Comparators, 15 x 0.57 mW | 8.6 mW | comparator_clock block testbench |
+| Encoder, routed | 4.36 mW | flow, typical Liberty, 1 GHz, sine activity |
+| Whole quantizer | 28.1 mW | sine bench (23.8 mW) plus the routed encoder |
+
+The block figures come from separate testbenches, so they do not add exactly to the sine bench's
+23.8 mW.
 
 ## Integration notes
 
