@@ -59,16 +59,16 @@ Agreement
 The command bench also runs the whole converter with the extracted refnet, the input toggling
 full scale, once with the clock held and once running, and takes the largest move of any
 comparator's differential reference, clocked against held, after 8 ns of settling. The model's
-figure is the same largest move from its tap networks. Run
-``signoff sim signoff/quantizer.toml model --corner tt`` at this commit:
+figure is the same largest move from its tap networks. From the model bench of
+``signoff run signoff/quantizer.toml`` at this commit, tt:
 
 =============================================== ============ ==================================
 Figure                                          Value        Source
 =============================================== ============ ==================================
-Peak differential kickback, model               57.8 mV      model, comparators 1 and 15
+Peak differential kickback, model               58.5 mV      model, comparators 1 and 15
 Peak differential kickback, whole converter     52.7 mV      schematic, extracted refnet
-model_agreement                                 9.6 %        limit 25 %
-Residual at the next edge, model                0.58 mV      model, comparator 12
+model_agreement                                 10.9 %       limit 25 %
+Residual at the next edge, model                0.39 mV      model, worst comparator
 Residual at the next edge, whole converter      2.11 mV      kickback bench, schematic
 Offset sigma, model                             4.50 mV      inputs 2.25 mV, latch 3.90 mV
 Offset sigma, offset bench                      4.36 mV      comparator 8, 30 samples
@@ -77,7 +77,8 @@ SNDR, model estimate, 4096 samples              25.3 dB      stretch row, limit 
 =============================================== ============ ==================================
 
 The model places the peak where the converter has it, at the outer comparators, whose pins sit
-at the most unequal levels. It predicts a quarter of the residual. The model holds each tap's
+at the most unequal levels, and follows the converter's waveform through both edges
+(doc/datasheet_edge.png). It predicts a fifth of the residual. The model holds each tap's
 source as a resistance, so it leaves out the buffer's recovery and the common-mode pumping of
 the ladder by the net charge of thirty pins, which the whole converter shows. The offset estimate
 matches comparator 8 of the offset bench. At comparator 1 the bench gives 8.52 mV, because one
@@ -85,3 +86,13 @@ device of each pair there carries most of the current and the measured latch int
 is 0.73 (doc/comparator_attempts.rst), which the model does not hold. The SNDR leaves out the
 input bus's bandwidth and the comparators' decision time, so it is the quantizer's static limit
 with the estimated offset and noise.
+
+Planted fault
+-------------
+
+With the gates' PMOS held off (tests/faults/gate_pmos_on_vdd.patch, the PMOS gate bars carried to
+vdd in the layout script), the extracted gates conduct through their NMOS alone. In hand runs of
+the patched copy at tt, the model's residual rose from 0.39 to 4.47 mV and its agreement read
+22.2 %, and the kickback bench's residual rose from 2.11 to 11.9 mV. The project rows
+model_residual and kickback_residual_tt (both 4 mV at tt) fail on it, and signoff's fault check
+passed on both entries in the run above.

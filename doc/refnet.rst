@@ -267,7 +267,9 @@ leaves out the Metal5 sheet so that the gates show under the MIM plates.
   tab and a via stack (Via2 to TopVia1) in a hole in the sheet.
 - Every port is labelled on metal in the top cell. The comparator-side ports are labelled on
   their straps inside the row (``rp`` on Metal3, ``rn`` on Metal2), and the routes to the
-  comparators are left to the top level.
+  comparators are left to the top level. The other taps carry labels ``t1`` to ``t15`` on their
+  straps, which are not ports, so that a bench can probe a tap on a layout that LVS does not
+  match, as under a planted fault.
 
 The cell measures 26.7 um by 133.6 um (3562.0 um2 as signoff reports it), against the 3000 um2
 target. Two things hold it there.
@@ -312,7 +314,10 @@ ff_hot  108.3      227.0      2.10
 ======= ========== ========== =====
 
 Density and antenna rules were not run. The planted fault ``missing_tap_via`` removes the
-TopVia1 of tap 5, which leaves its MIM top plate floating, and LVS reports it.
+TopVia1 of tap 5, which leaves its MIM top plate floating, and LVS reports it. A second planted
+fault, ``gate_pmos_on_vdd`` in signoff/quantizer.toml, carries every PMOS gate bar over the
+``vss`` rail in Metal4 to the ``vdd`` rail, so that only the NMOS conduct. It moves the kickback
+residual at tt from 2.11 to 11.9 mV and the model's from 0.39 to 4.47 mV (doc/model.rst).
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
