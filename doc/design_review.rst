@@ -216,7 +216,8 @@ comparator section of the plan against the specification by hand calculation (R1
      - Compensation on its own branch, both branches sized for their loads.
      - power at tt; clkd and clkc edge times in the kickback bench
      - Open. clkd rises in 44 ps and falls in 38 ps at tt, clkc in 96 and 68 ps, but the clock
-       buffer takes 11.1 mW at tt (comparator_clock) and the total is 24.8 mW (sine).
+       buffer takes 11.1 mW at tt (comparator_clock) and the total is 28.1 mW (sine, with the
+       routed encoder's 4.36 mW).
    * - R15
      - With a stiff tail comparator 1 integrates at about 0.5 V of overdrive with a gain near
        1.3, so the latch offset reaches the input almost whole (sigma 5.2 mV).
@@ -224,7 +225,8 @@ comparator section of the plan against the specification by hand calculation (R1
      - Integration gain of at least 3 or a larger latch.
      - offset_sigma at comparator 1, comparator 8 beside it; integration gain in a comparator
        block bench
-     - Open. Offset sigma 8.5 mV at comparator 1. The integration gain is not measured yet.
+     - Open. Offset sigma 8.5 mV at comparator 1. The latch NMOS integration gain, printed by
+       comparator_decision, is 0.73 at tt (doc/comparator_attempts.rst).
    * - R16
      - At ss_cold a 1 mV overdrive did not decide within the clock's high phase, and at ff_hot
        the ramp showed 21 non-monotone words and the sine 58.
