@@ -244,7 +244,9 @@ Sizings tried in hand runs, none of which brought a 4 mV decision near 310 ps at
   477 and 490 ps at ss_cold and 204 and 397 ps at ff_hot, trips of +7.2 mV (tt), +4.1 and
   -66.1 mV (ss_cold) and +8.4 mV (ff_hot), but a latch NMOS gain of 0.66 and 24% more charge a
   cycle (627 fC). It is the fastest sizing found and was not adopted, because it misses every
-  figure it was meant to meet and costs power.
+  figure it was meant to meet and costs power. Put into the schematics and run on the whole
+  converter (``signoff sim signoff/quantizer.toml ramp --corner tt`` on a copy), it gave a
+  threshold error of 0.55 LSB but 15 non-monotone words at tt, where the first cut has none.
 - A tail gated by a local AND of the clock and ``run``: the gate delayed the tail by about
   120 ps.
 - A cross-coupled PMOS pair on ``da`` and ``db``: both drains still fall together, so it only
