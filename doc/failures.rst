@@ -268,4 +268,43 @@ Power over the limit (open)
    charge (312 fC a comparator each cycle) is paid by the clock. Each comparator takes about
    0.4 mW. With the redesigned comparator the total is 24.8 mW at tt: the compensation clock
    switches sixty 19/0.5 um channels, which puts the clock buffer at 11.1 mW, and each
-   comparator takes 0.57 mW. Open.
+   comparator takes 0.57 mW. With the routed encoder's 4.36 mW in place of its 1.0 mW budget the
+   row reads 28.1 mW. Open.
+
+Encoder
+-------
+
+Count of ones within one period
+   The first encoder counted the ones of the corrected word between two registers. At the kit's
+   slow corner that path took 3.1 ns against the 1.0 ns period (slack -2.32 ns). Code bits
+   formed from the word's edge terms still left it 0.39 ns short, so the majority vote now has a
+   register of its own (slack +0.001 ns, doc/encoder_flow.rst).
+
+Code outputs timed to the rising edge
+   With the code taken on the next rising edge, half a period after launch and behind 0.40 ns of
+   clock tree, the outputs missed by 0.46 ns at slow. The receive slice takes the code on the
+   falling edge, like the encoder's own registers, and the constraint now says so.
+
+Encoder power (open)
+   The routed encoder draws 4.36 mW at typical with the sine's activity, 3.00 mW of it in its 34
+   registers, against the 1.0 mW planned. It is part of the unmet power row.
+
+Model and planted faults
+------------------------
+
+C1 read at 3 GHz
+   The model first took C1 from the pin runs at 3 GHz. It read 520 to 920 fF, because at that
+   frequency the neighbouring taps are within one 25 ohm segment, and with the gate PMOS held off
+   by the planted fault it read negative at tap 14, which stopped the model. C1 now comes from
+   the refnet netlist (176 to 178 fF), and the agreement moved from 9.6 to 10.9 %.
+
+Taps unnamed on an unmatched layout
+   Under the planted gate fault LVS no longer matches refnet, so its extracted nets lost their
+   schematic names and the model could not probe the taps. The layout script now labels every
+   tap.
+
+Minimum-length device on the wrong input
+   Drawn on ``MINP``, which sits at 0.56 V at comparator 1, the minimum length moved the trip by
+   only 7 mV. On ``MINN``, at 0.84 V there, it moves it by 52 mV, so the planted fault uses
+   ``MINN``. offset_sigma, the row the plan named for it, is unmet, so the fault is held by the
+   trip bench's row at tt.

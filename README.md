@@ -55,8 +55,8 @@ the behavioural model in doc/model.rst, and the whole quantizer in the datasheet
 ## Results
 
 The table below is printed by `python3 doc/results_table.py build/signoff/quantizer/spec/values.csv`
-from `signoff run signoff/quantizer.toml`, run on 2026-12-21 on the circuits, RTL and model of
-this commit. Every transistor figure comes from ngspice on the schematics of refbuf, comparator
+from the `signoff run signoff/quantizer.toml` of `.ci/run` on a clean clone, 2026-12-21, on the
+circuits, RTL and model of this commit. Every transistor figure comes from ngspice on the schematics of refbuf, comparator
 and clkbuf with refnet as its extracted layout (capacitance only), offset_sigma from 30
 fixed-seed mismatch samples, the model rows from the behavioural model characterised in the same
 run, logic_bench from Icarus and the flow rows from the routed encoder. The verdict is SIGNOFF
@@ -70,6 +70,7 @@ each comparator 0.57 mW (block testbenches, doc/refbuf.rst and doc/comparator.rs
 | cm_difference | <= 2.9 | mV | 2.361 | 2.656 | 8.402 | kickback | schematic, extracted refnet |
 | cm_difference_integration | <= 2.9 | mV | 10.73 | 5.445 | 22.21 | kickback | schematic, extracted refnet |
 | kickback_residual_tt | <= 4 | mV | 2.106 |  |  | kickback | schematic, extracted refnet |
+| comparator_trip_tt | >= -12 and <= 12 | mV | -3.156 |  |  | trip | schematic, one comparator |
 | model_residual | <= 4 | mV | 0.392 |  |  | model | model, from block runs with extracted refnet |
 | function_tt | >= 16 |  | 16 |  |  | ramp | schematic, extracted refnet |
 | monotone_tt | <= 0 |  | 0 |  |  | ramp | schematic, extracted refnet |
@@ -90,15 +91,17 @@ each comparator 0.57 mW (block testbenches, doc/refbuf.rst and doc/comparator.rs
 | logic_bench | <= 0 |  | 0 |  |  | logic | RTL in Icarus |
 | logic_slack | >= 0 | ns | 0.0013 |  |  | flow | routed encoder, OpenROAD |
 | logic_route | <= 0 |  | 0 |  |  | flow | routed encoder, OpenROAD |
+| kickback_vs_mim (stretch) | <= 0.5 |  | 1.744 |  |  | kick_compare | schematic, extracted refnet against a schematic MIM ladder |
 | sndr (stretch) | >= 24 | dB | 25.33 |  |  | model | model, from block runs with extracted refnet |
 
 The stretch row kickback_vs_mim comes from the kick_compare bench, which runs the kickback bench on
 refnet and on a schematic ladder whose fifteen 357 fF MIMs take refnet's drawn area, with the pins
 wired straight to the taps (cells/refnet_mim.spice). At tt the residual was 2.11 mV on refnet and
-1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5 (`signoff sim signoff/quantizer.toml
-kick_compare --corner tt`). The project rows comparator_trip_tt, kickback_residual_tt and
+1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5. The project rows comparator_trip_tt, kickback_residual_tt and
 model_residual hold at typical what their specification rows cannot yet hold at every corner, and
-they carry the planted circuit faults.
+they carry the planted circuit faults. All four faults of signoff/quantizer.toml were caught in
+the same run (bubble_neighbour by logic_bench, gate_pmos_on_vdd by kickback_residual_tt and by
+model_residual, input_minimum_length by comparator_trip_tt).
 
 signoff/refnet.toml, the drawn reference network on its own, passes: DRC clean, LVS matched, and
 its gate ratio rows (R2 at least three times R1 at tt and twice at every corner, tap 8) at 3.16 at
@@ -163,17 +166,23 @@ finger and the spacing between the taps' wells, and its length by the eighteen l
 
 ## Run times
 
-Each whole-converter bench was timed once at tt, as the wall time of its ngspice run inside the
-six-job `signoff run` above (one thread each), on this machine.
+Each bench was timed once at tt, as the wall time of its run inside the eight-job `signoff run`
+of `.ci/run` on a clean clone (one ngspice thread each), on this machine, while one further
+ngspice run shared it.
 
 | bench | simulated | wall time |
 |---|---|---|
-| ramp | 170 ns | 18.6 min |
-| startup | 2.15 us and 12.05 us (100 ns and 10 us supply ramps, each then 50 clocked periods) | 17.2 min |
-| sine | 74 ns | 9.2 min |
-| kickback | 2 x 30 ns (held and clocked) | 5.3 min |
-| stability | .ac, differential and common mode | 1.8 min |
-| offset | one sample, twelve 2 ns steps | 0.7 min |
+| ramp | 170 ns | 27.0 min |
+| startup | 2.15 us and 12.05 us (100 ns and 10 us supply ramps, each then 50 clocked periods) | 21.9 min |
+| sine | 74 ns | 12.3 min |
+| kick_compare | the kickback bench on refnet and on the MIM ladder, side by side | 8.6 min |
+| kickback | 2 x 30 ns (held and clocked) | 8.1 min |
+| model | 30 pin .ac runs, 8 ns of kick currents, 6 ns and 16 ns of the whole converter, .noise | 7.3 min |
+| flow | the encoder through ORFS, timing at two corners, power | 2.4 min |
+| stability | .ac, differential and common mode | 2.3 min |
+| offset | one sample, twelve 2 ns steps | 0.9 to 1.1 min |
+| trip | twelve 2 ns steps | 0.7 min |
+| logic | Icarus, 1282 words and the reset test | 5 s |
 
-The whole `signoff run signoff/quantizer.toml` took 37 minutes on six jobs. `.ci/run` on a clean
-clone, with eight jobs, took 31 minutes, 30 of them in that run.
+The whole `signoff run signoff/quantizer.toml` took 47 minutes, 39 of them in its benches and 8
+in its four faults. `.ci/run` took 48 minutes in all.

@@ -36,8 +36,9 @@ within the startup row's time with supply ramps of 100 ns and 10 us (doc/refbuf.
 
 ## Performance
 
-Every row of the specification, and the project's own rows, from `signoff run
-signoff/quantizer.toml` on 2026-12-21 at the commit of this datasheet. Transistor figures are
+Every row of the specification, and the project's own rows, from the `signoff run
+signoff/quantizer.toml` of `.ci/run` on a clean clone, 2026-12-21, at the commit of this
+datasheet. Transistor figures are
 ngspice on the schematics of refbuf, comparator and clkbuf with refnet as its extracted layout
 (capacitance only). The verdict is SIGNOFF OPEN: the rows that fail are listed, with their
 reasons and attempts, in signoff/pending and doc/failures.rst.
@@ -47,6 +48,7 @@ reasons and attempts, in signoff/pending and doc/failures.rst.
 | cm_difference | <= 2.9 | mV | 2.361 | 2.656 | 8.402 | kickback | schematic, extracted refnet |
 | cm_difference_integration | <= 2.9 | mV | 10.73 | 5.445 | 22.21 | kickback | schematic, extracted refnet |
 | kickback_residual_tt | <= 4 | mV | 2.106 |  |  | kickback | schematic, extracted refnet |
+| comparator_trip_tt | >= -12 and <= 12 | mV | -3.156 |  |  | trip | schematic, one comparator |
 | model_residual | <= 4 | mV | 0.392 |  |  | model | model, from block runs with extracted refnet |
 | function_tt | >= 16 |  | 16 |  |  | ramp | schematic, extracted refnet |
 | monotone_tt | <= 0 |  | 0 |  |  | ramp | schematic, extracted refnet |
@@ -67,11 +69,11 @@ reasons and attempts, in signoff/pending and doc/failures.rst.
 | logic_bench | <= 0 |  | 0 |  |  | logic | RTL in Icarus |
 | logic_slack | >= 0 | ns | 0.0013 |  |  | flow | routed encoder, OpenROAD |
 | logic_route | <= 0 |  | 0 |  |  | flow | routed encoder, OpenROAD |
+| kickback_vs_mim (stretch) | <= 0.5 |  | 1.744 |  |  | kick_compare | schematic, extracted refnet against a schematic MIM ladder |
 | sndr (stretch) | >= 24 | dB | 25.33 |  |  | model | model, from block runs with extracted refnet |
 
-Stretch row kickback_vs_mim: 1.74 at tt (limit 0.5), residual 2.11 mV on refnet against 1.21 mV on
-a schematic MIM-decoupled ladder of equal area (kick_compare bench, run by
-`signoff sim signoff/quantizer.toml kick_compare --corner tt`).
+The stretch row kickback_vs_mim compares the residual on refnet, 2.11 mV at tt, with 1.21 mV on a
+schematic MIM-decoupled ladder of equal area (kick_compare bench).
 
 The rows met at every corner are the ramp's function, the reference span and common mode, both
 phase margins, start-up, the model's agreement and the encoder's bench, slack and routing. The
