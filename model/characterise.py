@@ -11,6 +11,7 @@ import numpy as np
 from model import converter, decks
 from model.filter import pin_response
 from model.params import write_params
+from sirocco.thermometer import crossings
 
 # Kit mismatch of the threshold voltage, per device (sg13_lv_nmos)
 AVT_NMOS = 3.9e-3 * 1e-6
@@ -160,12 +161,6 @@ def tap_capacitance(netlist):
     return total
 
 
-def rising_edges(time, clock, level):
-    above = clock > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (level - clock[index]) / (clock[index + 1] - clock[index]) * (time[index + 1] - time[index])
-
-
 def model_kick(pins, kick, volts, step=1e-12, repeats=5):
     """Differential deviation at each comparator's pins from the held-pin kick currents.
 
@@ -176,7 +171,9 @@ def model_kick(pins, kick, volts, step=1e-12, repeats=5):
     start = time[-1] - STIMULUS
     grid = np.arange(start, time[-1], step)
     clock = np.interp(grid, time, kick["clkd"])
-    edges = rising_edges(grid, clock, 0.1 * volts) - start
+    edges = crossings(grid, clock, 0.1 * volts, rising=True) - start
+    if edges.size == 0:
+        raise ModelError("no evaluating edge in the kick run's last stimulus period")
     deviation = {}
     for tap in range(1, 16):
         first, second = f"rp{tap}", f"rn{16 - tap}"
@@ -186,8 +183,6 @@ def model_kick(pins, kick, volts, step=1e-12, repeats=5):
         volts_out = pin_response(p["r1"], p["c1"], p["r2"], p["c2"], o["c2"], np.tile(currents, (repeats, 1)), step)
         last = volts_out[-len(grid):]
         deviation[first], deviation[second] = last[:, 1], last[:, 2]
-    if edges.size == 0:
-        raise ModelError("no evaluating edge in the kick run's last stimulus period")
     differential = np.array([deviation[f"rp{k}"] - deviation[f"rn{k}"] for k in range(1, 16)])
     # the residual of each comparator is the signed value of largest size at its edges
     at_edges = differential[:, np.minimum(np.round(edges / step).astype(int), len(grid) - 1)]
@@ -198,7 +193,7 @@ def model_kick(pins, kick, volts, step=1e-12, repeats=5):
 def converter_peak(held, clocked, settle=8 * PERIOD):
     """Largest differential move at any comparator's pins, clocked against held, after settling."""
     time = clocked["time"]
-    window = time >= time[-1] - (time[-1] - settle)
+    window = time >= settle
     if window.sum() < 10:
         raise ModelError("converter record too short after settling")
     peaks = []

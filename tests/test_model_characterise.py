@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.characterise import (ModelError, comparator_devices, converter_peak, model_kick, offset_sigma,
-                                pin_parameters, read_table, rising_edges, tap_capacitance)
+                                pin_parameters, read_table, tap_capacitance)
 
 R1, C1, R2, C2 = 30.0, 600e-15, 310.0, 220e-15
 
@@ -81,9 +81,10 @@ def test_missing_or_garbled_pin_run_fails(tmp_path):
 
 
 def test_rising_edges_at_the_crossing():
+    from sirocco.thermometer import crossings
     time = np.linspace(0, 1.9e-9, 1901)
     clock = np.where((time % 1e-9) < 0.5e-9, 1.2, 0.0)
-    edges = rising_edges(time, clock, 0.6)
+    edges = crossings(time, clock, 0.6, rising=True)
     assert np.allclose(edges, [1e-9], atol=2e-12)
 
 
