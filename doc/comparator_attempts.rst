@@ -478,3 +478,124 @@ The next steps we see:
   or accept an NMOS-only regenerating pair with PMOS reset and load.
 - Retime ``clkc`` for the lighter load and the shorter integration, then find the trip shift
   with the kick and decision testbenches together before resizing anything else.
+
+Output stage and the common dip
+-------------------------------
+
+This round looked at the path from the latch outputs to ``q`` and at what the whole converter
+does with it. Block figures come from ``signoff sim blocks/comparator.toml comparator_decision``
+(marked testbench) or from the hand harness (marked hand). Whole-converter figures come from
+``signoff sim signoff/quantizer.toml`` on the schematic with refnet extracted, or from the same
+run folder rerun by hand with only the comparator subcircuit replaced (marked converter copy).
+None of the variants below is in ``cells/comparator.sch``.
+
+Decision times in the committed design
+   We read every ``q`` transition in the sine runs of the CI run on 0b0d785 and took its delay
+   after the evaluating edge. At tt the median is 297 ps and 26% come after the 310 ps capture
+   instant, at ff_hot the median is 230 ps (4.8% late). At ss_cold every transition comes
+   380 to 750 ps after its edge (median 472 ps), so not one decision is read in its own period.
+   The ss_cold sine figures (14 codes, no non-monotone word) therefore describe the previous
+   sample's words, which near Nyquist form an equally plausible sine. They do not show that the
+   comparators decide in time.
+
+Slow detector reset at ss_cold
+   In a hand run at ss_cold the detector that fired in the previous period was still at 0.2 V
+   at the next edge, because its 0.5 um NMOS discharges the NOR and the next inverter slowly.
+   ``run`` was then 0.46 V at the edge and the tail started about 80 ps late. An NMOS on each
+   detector output, driven by a local inverted clock (1 um, with a 1/0.5 um inverter), clears
+   both detectors early in reset. It cut the ss_cold hysteresis of the trip points from 107 to
+   28 mV with the direct driver below (hand). With the NAND SR latch of the committed design it
+   gave no gain (hand, ss_cold trips +43.8/-83.2 mV, 486 ps rising, no falling decision).
+
+Direct driver
+   The sa/sb inverters and the NAND SR latch replaced by a driver on ``q`` (NMOS 2 um gated by
+   ``ib``, PMOS 4 um gated by ``sa``, the inverse of ``ia``) and a weak keeper, so that ``q``
+   falls one stage after ``ib``. Detector PMOS 8 um, detector reset as above.
+
+   ============================================ ========== ========== ===========
+   Figure                                       tt         ss_cold    ff_hot
+   ============================================ ========== ========== ===========
+   Trip rise/fall, mV (testbench)               -1.2/-1.7  +24.7/+0.8 -27.4/-28.1
+   Decision rise/fall, ps (testbench)           295/271    475/469    211/178
+   Median ``q`` delay in the sine, ps           210        320        166
+   Sine codes, non-monotone words               16, 11     7, 50      16, 59
+   Ramp non-monotone words, threshold error     18, 0.45   not run    156, 0.15
+   ============================================ ========== ========== ===========
+
+   The kickback bench at tt gave a residual of 1.87 mV, but the common-mode difference at the
+   edge rose from 2.4 to 4.8 mV and over integration from 10.7 to 12.4 mV. The latency falls at
+   every corner, but the ramp at tt, which had no non-monotone word, now has 18, so the change
+   was not kept. The cause is the common dip. A comparator whose integrated input is near zero
+   lets both outputs sag together to about 0.45 of the supply at every corner, and the
+   high-threshold detectors both switch on the dip. The driver's PMOS and NMOS then fight, so
+   ``q`` sits between the rails at the capture instant. In the converter this happens to the
+   comparators near the input at nearly every sample.
+
+Gated driver with hold
+   The same driver with two devices in series on each side, so that ``q`` is set only while
+   ``ia`` alone is high and cleared only while ``ib`` alone is high, and holds otherwise. Hand
+   figures: trips +4.9/-6.1 mV at tt, +31.1/-4.3 mV at ss_cold and -7.8/-35.8 mV at ff_hot,
+   decisions 321/295, 480/475 and 451/194 ps. Converter copy: sine 15 codes with 13
+   non-monotone words at tt and 16 with 45 at ff_hot. A held previous value is not monotone
+   with its neighbours near Nyquist, and the series devices slow ``q``'s edge, so more
+   comparators are caught between the rails.
+
+Differential detectors
+   Detector PMOS with its source on the other output, so that a common dip cannot switch it.
+   Hand figures at tt: trips +30.3/-26.8 mV and 481/479 ps. The PMOS conducts from the losing
+   output into its own detector's NMOS as soon as the outputs part, which loads the loser and
+   slows the regeneration. Not pursued.
+
+NOR SR latch
+   ``q`` and its complement as two cross-coupled NOR gates driven by ``ib`` and ``ia``
+   (NMOS 2 um, PMOS 4 um in series), so that ``q`` falls one stage after ``ib`` and both
+   detectors asserted force ``q`` low. Hand figures: trips +4.8/+3.2 mV at tt, +40.9/-4.1 mV at
+   ss_cold and -14.4/-14.2 mV at ff_hot, decisions 377/342, 485/476 and 462/213 ps. Converter
+   copy: ramp at tt with no non-monotone word and a threshold error of 0.55 LSB (0.65 committed),
+   but at ff_hot 22 non-monotone words and 1.05 LSB, with every threshold 30 to 42 mV high. Sine
+   15 codes with 18 non-monotone words at tt and 15 with 8 at ff_hot. Not kept.
+
+   This confirms what sets the thresholds at ff_hot. Both detectors switch on the dip there for
+   a wide band of inputs, and the SR latch then writes its forced state: the NAND latch of the
+   committed design forces a one, and its thresholds sit 14 to 22 mV low, the NOR latch forces a
+   zero and its thresholds sit 30 to 42 mV high. Either forced state keeps the words monotone
+   near the transition, which is why the committed design has no non-monotone ramp word at tt.
+
+Detector-gated loads
+   A 2 um PMOS from the supply to each output, gated by that side's detector, holds the outputs
+   up while neither side has won. With the NAND SR latch (hand): trips -9.4/-11.3 mV at tt,
+   +29.3/-92.8 mV at ss_cold and -31.2/-31.3 mV at ff_hot, decisions 409/447, 488/514 and
+   341/375 ps. With 8 um detectors: 397/437, 484/493 and 313/339 ps. Slower at tt than the
+   committed design.
+
+Ground-referenced second latch pair (hand, separate exploration)
+   A separate set of hand runs, kept with its netlists outside the project, built on the direct
+   driver: detector-gated loads as above, a second cross-coupled NMOS pair (2/0.18 um) whose
+   sources are pulled to ground by a 4 um NMOS gated by ``clkc``, latch NMOS 8/0.18 um, latch
+   PMOS 1/0.25 um, the NOR halved, and ``q``'s pull-up gated by ``outa`` with a dummy gate on
+   ``outb``. Trips -8.2/-8.2, +2.8/+1.6 and -22.7/-25.1 mV, decisions 262/285, 382/417 and
+   181/213 ps (tt, ss_cold, ff_hot), a latch NMOS gain of 0.77 and 629, 412 and 798 fC a cycle.
+   The loads keep the common level near 0.73 V at ss_cold instead of 0.49 V, and the second pair
+   regenerates with a time constant of 36 to 45 ps there against about 100 ps. It still misses
+   310 ps at ss_cold, its second pair's source node floats in reset, it ties the latch to the
+   compensation clock, and its output stage has the fight described above. The kick, clock,
+   input-capacitance and offset testbenches and the whole converter were not run on it.
+
+Input seen by a comparator near the transition
+   A converter copy of the sine at ff_hot, with comparator 13's pins saved at a sample where the
+   source is 66 mV past its threshold, shows what the comparator integrates. The input bus lags
+   the source by about 100 ps, and all four pins rise by 80 to 130 mV while the tail falls and
+   ``clkc`` rises. The comparator's own input (signal pair less reference pair) is -14 to -21 mV
+   over the integration and turns positive only 80 ps after the edge, reaching +90 mV by 180 ps.
+   That
+   comparator therefore sits near zero integrated input and lands on the common dip.
+
+What follows from this round:
+
+- The output path can lose about 90 ps at tt and 150 ps at ss_cold in latency, but only together
+  with a front end that does not dip both outputs below the detectors' threshold. Otherwise the
+  converter's monotone rows trade against each other through the SR latch's forced state.
+- The dip and the late decisions at ss_cold share a cause, a latch that regenerates from a common
+  level where both device types barely conduct. The ground-referenced pair and the detector-gated
+  loads address it and are the starting point for the next attempt, with every node driven in
+  reset and without a dependence on ``clkc``.

@@ -238,6 +238,10 @@ comparator section of the plan against the specification by hand calculation (R1
        falling decision does not come within 2 ns (comparator_decision). The sine at tt shows
        12 codes and 54 non-monotone words, because late decisions are read at the capture
        instant. At ff_hot the ramp has 9 non-monotone words and the sine 16 codes with 6.
+       At ss_cold every decision in the sine comes after the capture instant, so its words are
+       the previous sample's. The ff_hot fault is found at its cause: both detectors switch on
+       the outputs' common dip and the SR latch forces a one, which puts the thresholds 14 to
+       22 mV low (doc/comparator_attempts.rst, Output stage and the common dip). Not yet fixed.
    * - R17
      - The gate could not hold the 150 ps root at ss_cold (185 to 208 ps) and R2 at five times
        R1 at tt at once.
@@ -292,3 +296,93 @@ comparator section of the plan against the specification by hand calculation (R1
      - comparator decision bench at three corners, comparator 1's levels
      - Open. The input devices are at L = 0.5 um, and the decision still takes 402 ps for 4 mV
        at tt.
+
+Gateboost
+---------
+
+The slow root of the gate filter misses 150 ps at ss_cold (157.7 ps on tap 4) while R2/R1 at
+ff_hot leaves no room for a wider gate, so the plan's fallback, a regulated 1.45 V rail for the
+gate NMOS from a charge pump (gateboost), was written out as a plan change. It was given to one
+reviewer who had no part in it and read only the specification, the plan and the change. The
+reviewer worked the cases with small ngspice decks of a 5/0.5 um gate pair, an assumed C1 of
+200 fF and C2 of 220 fF, and a cross-coupled hv doubler with 0.5 pF flying capacitors, a 2 pF
+reservoir and a 1 Mohm rhigh divider. No layout, whole converter or comparator was simulated in
+the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 29 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - G1
+     - Regulated at its floor, the rail peaks after one pump transfer at 1.663 V at ff 1.32 V
+       with best-case capacitors, over the kit's 1.65 V gate limit (1.617 V at tt).
+     - serious
+     - A transfer step near 40 mV (flying capacitor near 0.1 pF, or a reservoir ten times
+       larger); the peak checked against 1.65 V at ff 1.32 V.
+     - Not built.
+   * - G2
+     - No diode clamp from the rail to vdd can carry the free-running pump at 1.32 V within
+       0.33 V and pass well under the 1.5 uA load at 1.08 V with 0.37 to 0.49 V across it.
+     - serious
+     - No clamp. A second, independent comparison stops the pump, and the small step bounds one
+       stray transfer.
+     - Not built.
+   * - G3
+     - The divider node is about 233 kohm. A StrongARM input device on it pulls it from 0.859 V to
+       0.438 V at the edge, and it recovers with a time constant near 37 ns, so the regulation
+       reads an error of tens of millivolts.
+     - serious
+     - A continuous-time preamplifier or source follower ahead of the clocked comparator, or a
+       continuous-time comparator with hysteresis.
+     - Not built.
+   * - G4
+     - With the gate on a fixed 1.45 V, R2 rises by 17 to 41% from 0 C to 95 C at the ss corner,
+       against 32% for R1, so a gate with a 150 ps root at ss_cold has 177 to 211 ps at ss
+       1.08 V 95 C. At ff 1.32 V 0 C R2/R1 on tap 1 falls 7% below its ff_hot value.
+     - serious
+     - Size the root at ss 1.08 V 95 C and the ratio at ff 1.32 V 0 C, and add both crossings to
+       make refnet-gate.
+     - Not built. The present gate (rail on vdd) is recorded at the crossings in doc/runs.rst.
+   * - G5
+     - R2 falls by 20 to 36% between the rail's floor and its peak, so a gate sized at the floor
+       for the root at tap 8 has R2/R1 of 2.67 at the tt peak, under the rule of 3.
+     - serious
+     - Ripple near 40 mV, the root checked at the floor and the ratios at the peak.
+     - Not built.
+   * - G6
+     - With a 16 um output pair the rail is still 52 to 54 mV short 500 ps after a pump edge, and a
+       0.24 V step moves about 230 fC of common-mode charge through thirty gates.
+     - moderate
+     - Transfer finished within 200 ps. The kickback bench run with a pump event just before a
+       measured edge.
+     - Not built.
+   * - G7
+     - Pulse skipping fires once every 170 to 290 periods, so a 200-period bench sees zero or one
+       pump event depending on where it starts, and the rail's mean sits 60 to 110 mV above
+       1.45 V.
+     - moderate
+     - The smaller step raises the event rate. Each bench started once at the rail's floor and
+       once at its peak.
+     - Not built.
+   * - G8
+     - The NMOS-diode precharge leaves the rail at 0.58 V at ss 1.08 V 0 C, so the low-tap gates
+       barely conduct until the clock runs, which is the state of the start-up ramp and of the
+       held-clock kickback reference.
+     - minor
+     - Precharge to vdd through an hv PMOS with its well on the rail, switched off once the pump
+       runs.
+     - Not built.
+
+The reviewer found the power within the row (about 12.8 mW planned with a 0.3 mW regulation
+comparator), the hv pump devices within their rating (flying nodes peak at 2.40 V), and the
+comparison of the divided rail with the buffered ladder top sound over the corners and at
+start-up. With five serious faults against it, gateboost was not built. Most of C2 with the clock
+low is the compensation devices, whose channels are on while clkc is low, so a smaller
+compensation (the double-tail trial in doc/comparator_attempts.rst balanced the held charge with
+7.6 um against 19 um) lowers the slow root without a new rail. refnet_slow_root stays pending
+until one of the two is done.

@@ -124,7 +124,8 @@ Slow root over 150 ps again with the redesigned comparator (open)
    (compensation devices of 19/0.5 um, on while clkc is low), against about 187 fF before. On
    the extracted refnet the slow root at ss_cold rose to 157.7 ps at tap 4 (make refnet-gate),
    and the gate cannot widen because R2/R1 is already 2.10 at ff_hot. A smaller compensation, or
-   the gateboost rail, is the way out. Open.
+   the gateboost rail, is the way out. The gateboost plan was reviewed and showed five serious
+   faults (doc/design_review.rst, Gateboost), so it was not built. Open.
 
 Reference network layout
 ------------------------
@@ -246,6 +247,22 @@ Compensation clock with a raised low level
    A clkc low level of 0.2 to 0.3 V, to mirror the tail's final level, brought the worst charge
    ratio to 0.18 with an ideal source. It was not pursued, because it needs a low rail that
    would drift or a large decoupling capacitor.
+
+Words one sample late at ss_cold (open)
+   In the CI run on 0b0d785 every comparator decision in the sine at ss_cold came 380 to 750 ps
+   after its evaluating edge, after the 310 ps capture instant, so each word read was the
+   previous sample's. The sine's 14 codes and its lack of non-monotone words there do not show
+   that the comparators decide in time. The cause is the late decision (Latch threshold sum at
+   ss_cold). Open.
+
+Both detectors on the common dip (open)
+   A comparator whose integrated input is near zero lets both outputs sag to about 0.45 of the
+   supply, and both high-threshold detectors switch. The NAND SR latch then forces ``q`` high,
+   which puts every threshold 14 to 22 mV low at ff_hot. Faster output stages tried in its place
+   either left ``q`` between the rails at the capture instant (a direct driver, 18 non-monotone
+   ramp words at tt) or forced the other state (a NOR latch, thresholds 30 to 42 mV high at
+   ff_hot), so none was kept (doc/comparator_attempts.rst, Output stage and the common dip).
+   Open until the latch no longer dips both outputs below the detectors' threshold.
 
 Whole converter
 ---------------
