@@ -590,6 +590,22 @@ Input seen by a comparator near the transition
    That
    comparator therefore sits near zero integrated input and lands on the common dip.
 
+A front end that cannot dip (hand, separate exploration)
+   A second set of hand runs, kept with its netlists outside the project, kept the committed
+   output stage and added the detector reset, 2 um detector-gated loads, a second cross-coupled
+   NMOS pair (2/0.18 um) on a source node ``ls``, latch NMOS 8/0.18 um and PMOS 1/0.25 um, and a
+   node ``en``, pulled up by PMOS gated by ``da`` and ``db``, that grounds ``ls`` and stops the
+   tail through a third input of the stop NOR as soon as either drain falls. Every new node is
+   driven in reset, and ``clkc`` is not used. With the tail's pull-down gone the loads hold the
+   outputs at 0.75 V or more, and at the trip point the lower detector never passes 0.36 V at
+   any corner (the committed design reaches 0.71 to 0.74 V at tt and 1.22 to 1.24 V at ff_hot,
+   so both detectors fire). Trips -17.3/-18.1, -68.8/-98.2 and -38.3/-38.4 mV, decisions
+   373/416, 492 ps with no falling decision, and 298/332 ps (tt, ss_cold, ff_hot), with about a
+   third more charge a cycle (696, 442 and 857 fC). It removes the common dip but is no faster,
+   and its trips are further from zero. At ff_hot the stop must come within about 140 ps of the
+   edge, or the dip returns. The cause of the ss_cold trip shift was not found, and the
+   testbenches and the whole converter were not run on it.
+
 What follows from this round:
 
 - The output path can lose about 90 ps at tt and 150 ps at ss_cold in latency, but only together

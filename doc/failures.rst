@@ -304,7 +304,11 @@ Code outputs timed to the rising edge
 
 Encoder power (open)
    The routed encoder draws 4.36 mW at typical with the sine's activity, 3.00 mW of it in its 34
-   registers, against the 1.0 mW planned. It is part of the unmet power row.
+   registers, against the 1.0 mW planned. It is part of the unmet power row. Folding the
+   majority vote into the code register leaves 19 registers and 3.07 mW (make encoder-power on a
+   branch, logic bench 0 failures with one stage of latency), but the path from the capture
+   register through the vote and the edge terms misses by 0.347 ns at slow, so it was not
+   kept.
 
 Model and planted faults
 ------------------------
