@@ -124,8 +124,8 @@ Slow root over 150 ps again with the redesigned comparator (open)
    (compensation devices of 19/0.5 um, on while clkc is low), against about 187 fF before. On
    the extracted refnet the slow root at ss_cold rose to 157.7 ps at tap 4 (make refnet-gate),
    and the gate cannot widen because R2/R1 is already 2.10 at ff_hot. A smaller compensation, or
-   the gateboost rail, is the way out. The gateboost plan was reviewed and showed five serious
-   faults (doc/design_review.rst, Gateboost), so it was not built. Open.
+   the gateboost rail, is the way out. One reviewer worked the gateboost plan through and found
+   five serious faults (doc/design_review.rst, Gateboost), so it was not built. Open.
 
 Reference network layout
 ------------------------
