@@ -503,8 +503,8 @@ Slow detector reset at ss_cold
    at the next edge, because its 0.5 um NMOS discharges the NOR and the next inverter slowly.
    ``run`` was then 0.46 V at the edge and the tail started about 80 ps late. An NMOS on each
    detector output, driven by a local inverted clock (1 um, with a 1/0.5 um inverter), clears
-   both detectors early in reset. It cut the ss_cold hysteresis of the trip points from 107 to
-   28 mV with the direct driver below (hand). With the NAND SR latch of the committed design it
+   both detectors early in reset. With the direct driver below and 6 um detectors it cut the
+   ss_cold hysteresis of the trip points from 107 to 28 mV (hand). With the NAND SR latch of the committed design it
    gave no gain (hand, ss_cold trips +43.8/-83.2 mV, 486 ps rising, no falling decision).
 
 Direct driver
@@ -528,8 +528,10 @@ Direct driver
    was not kept. The cause is the common dip. A comparator whose integrated input is near zero
    lets both outputs sag together to about 0.45 of the supply at every corner, and the
    high-threshold detectors both switch on the dip. The driver's PMOS and NMOS then fight, so
-   ``q`` sits between the rails at the capture instant. In the converter this happens to the
-   comparators near the input at nearly every sample.
+   ``q`` sits between the rails at the capture instant. The saved nodes of comparator 13 in a
+   converter copy of the sine at ff_hot show this sequence, and there a comparator near the
+   input is caught between the rails at nearly every sample. The nodes of the tt ramp were not
+   saved.
 
 Gated driver with hold
    The same driver with two devices in series on each side, so that ``q`` is set only while
@@ -558,8 +560,8 @@ NOR SR latch
    This confirms what sets the thresholds at ff_hot. Both detectors switch on the dip there for
    a wide band of inputs, and the SR latch then writes its forced state: the NAND latch of the
    committed design forces a one, and its thresholds sit 14 to 22 mV low, the NOR latch forces a
-   zero and its thresholds sit 30 to 42 mV high. Either forced state keeps the words monotone
-   near the transition, which is why the committed design has no non-monotone ramp word at tt.
+   zero and its thresholds sit 30 to 42 mV high. Either forced state keeps a word monotone as
+   long as only the comparators at its transition are undecided.
 
 Detector-gated loads
    A 2 um PMOS from the supply to each output, gated by that side's detector, holds the outputs
@@ -587,8 +589,7 @@ Input seen by a comparator near the transition
    the source by about 100 ps, and all four pins rise by 80 to 130 mV while the tail falls and
    ``clkc`` rises. The comparator's own input (signal pair less reference pair) is -14 to -21 mV
    over the integration and turns positive only 80 ps after the edge, reaching +90 mV by 180 ps.
-   That
-   comparator therefore sits near zero integrated input and lands on the common dip.
+   That comparator therefore sits near zero integrated input and lands on the common dip.
 
 A front end that cannot dip (hand, separate exploration)
    A second set of hand runs, kept with its netlists outside the project, kept the committed

@@ -347,7 +347,8 @@ the review.
      - serious
      - Size the root at ss 1.08 V 95 C and the ratio at ff 1.32 V 0 C, and add both crossings to
        make refnet-gate.
-     - Not built. The present gate (rail on vdd) is recorded at the crossings in doc/runs.rst.
+     - Not built. For the present gate (rail on vdd) only tap 8's R2/R1 is recorded at the
+       crossings (doc/runs.rst); its slow root there was not run.
    * - G5
      - R2 falls by 20 to 36% between the rail's floor and its peak, so a gate sized at the floor
        for the root at tap 8 has R2/R1 of 2.67 at the tt peak, under the rule of 3.
