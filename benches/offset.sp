@@ -58,8 +58,8 @@ option method=gear reltol=1e-4
 save vdd clkd q1 q8
 
 * SEARCH
-* Each step evaluates twice and reads q 190 ps before the second falling edge, where the capture
-* register samples it. Reset reloads the circuit, so the sources are altered after it.
+* Each step evaluates twice and reads q 60 ps before the third rising edge, where the encoder's
+* word register samples the second decision. Reset reloads the circuit, so the sources are altered after it.
 let vcm = 0.70
 let trip1 = -0.28
 let trip8 = 0
@@ -70,10 +70,10 @@ repeat 12
   alter @vinn1[dc] = vcm - trip1 / 2
   alter @vinp8[dc] = vcm + trip8 / 2
   alter @vinn8[dc] = vcm - trip8 / 2
-  tran 2p 2n
+  tran 2p 2.3n
   let half = v(vdd)[0] / 2
-  meas tran tfall when v(clkd)=$&half fall=2
-  let tread = tfall - 190p
+  meas tran tsecond when v(clkd)=$&half rise=2
+  let tread = tsecond + 1n - 60p
   meas tran read1 find v(q1) at=$&tread
   meas tran read8 find v(q8) at=$&tread
   if read1 > half

@@ -2,14 +2,15 @@ near-Nyquist sine, 31 cycles in 64 samples
 .include $ROOT/build/netlists/quantizer.spice
 .include $ROOT/benches/fixture.inc
 
-* 31/64 GHz, coherent with the 1 GHz clock. The source amplitude is 0.33 V so
-* that about 0.30 V reaches the pins through the 50 ohm source and the
-* fifteen comparator inputs.
-vinp inp_src 0 sin(0.70 0.165 484.375meg 0 0 5.6)
-vinn inn_src 0 sin(0.70 -0.165 484.375meg 0 0 5.6)
+* 31/64 GHz, coherent with the 1 GHz clock. The mirror gates and the fifteen
+* comparators load the bus, so the 50 ohm source is set above full scale for a
+* fitted 0.33 V differential peak on the bus at tt.
+.param source_peak=0.433
+vinp inp_src 0 sin(0.70 {source_peak / 2} 484.375meg 0 0 5.6)
+vinn inn_src 0 sin(0.70 {-source_peak / 2} 484.375meg 0 0 5.6)
 
 .option method=gear reltol=1e-4
-.save v(clkd) v(inp_src) v(inn_src) i(vdd) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clkd) v(inp_src) v(inn_src) v(vinp) v(vinn) v(xdut.sp1) v(xdut.sn1) i(vdd) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
 set num_threads=1
@@ -17,6 +18,8 @@ set wr_singlescale
 set wr_vecnames
 tran 5p 74n
 let vin = v(inp_src) - v(inn_src)
+let bus = v(vinp) - v(vinn)
+let pins1 = v(xdut.sp1) - v(xdut.sn1)
 let clkd = v(clkd)
 let qvdd = integ(i(vdd))
 let q1 = v(q1)
@@ -34,7 +37,7 @@ let q12 = v(q12)
 let q13 = v(q13)
 let q14 = v(q14)
 let q15 = v(q15)
-linearize clkd vin qvdd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-wrdata sine.txt clkd vin qvdd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+linearize clkd vin bus pins1 qvdd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+wrdata sine.txt clkd vin bus pins1 qvdd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
 .end

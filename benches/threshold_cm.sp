@@ -30,18 +30,18 @@ let step = 0.016
 
 * SEARCH
 * The search covers 32 mV either side of the ideal threshold in 0.125 mV steps. Each step runs
-* eight periods, so the references reach their clocked state, and reads the output 190 ps before
-* the eighth falling edge, where the encoder's register samples it.
+* eight periods, so the references reach their clocked state, and reads the eighth decision 60 ps
+* before the ninth rising edge, where the encoder's word register samples it.
 repeat 8
   reset
   let plus = cm + trip / 2
   let minus = cm - trip / 2
   alter vinp dc = $&plus
   alter vinn dc = $&minus
-  tran 5p 8.3n
+  tran 5p 8.5n
   let half = v(vdd)[0] / 2
-  meas tran tfall when v(clkd)=$&half fall=8
-  let tread = tfall - 190p
+  meas tran teighth when v(clkd)=$&half rise=8
+  let tread = teighth + 1n - 60p
   if goal < 0
     meas tran level find v(q1) at=$&tread
   else

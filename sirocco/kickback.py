@@ -64,15 +64,13 @@ def measure(clocked, held, volts):
     if edges.size < 4 or starts.size != edges.size:
         raise MeasurementError(f"only {edges.size} evaluating edges after the warm-up")
 
-    def input_mean(waves):
-        return 0.5 * (vector(waves, "vinp") + vector(waves, "vinn"))
-
     figures = {}
     residuals, edge_cm, window_cm = [], [], []
     for k in range(1, thermometer.COMPARATORS + 1):
-        refp, refn = f"rp{k}", f"rn{k}"
+        refp, refn, sigp, sign = f"rp{k}", f"rn{k}", f"sp{k}", f"sn{k}"
         differential = [(w["time"], vector(w, refp) - vector(w, refn)) for w in (clocked, held)]
-        common = [(w["time"], 0.5 * (vector(w, refp) + vector(w, refn)) - input_mean(w))
+        # reference pair against the signal pair, both read at the comparator's pins
+        common = [(w["time"], 0.5 * (vector(w, refp) + vector(w, refn)) - 0.5 * (vector(w, sigp) + vector(w, sign)))
                   for w in (clocked, held)]
         residuals.append(residual(*differential, starts))
         edge_cm.append(residual(*common, starts))

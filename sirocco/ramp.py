@@ -11,11 +11,17 @@ def measure(waves, supply):
     edges, inputs, words, unsure = decisions.read(waves, supply, WARMUP_EDGES)
     found = thermometer.thresholds(inputs, words)
     errors = thermometer.threshold_errors(found)
+    shift, gain = thermometer.shift_and_gain(errors)
+    outer = abs(thermometer.ideal_threshold(1))
     figures = {
         "decisions": len(edges),
         "codes": thermometer.distinct_codes(words),
         "bubbles": thermometer.bubbles(words, unsure),
         "threshold_error_lsb": float(max(abs(errors))) / thermometer.LSB,
+        "common_shift_mv": 1e3 * shift,
+        "gain_error_pct": 1e2 * gain,
+        # the gain's share of the error at comparators 1 and 15
+        "gain_error_mv": 1e3 * gain * outer,
     }
     for k, (level, error) in enumerate(zip(found, errors), start=1):
         figures[f"threshold{k}_mv"] = 1e3 * level

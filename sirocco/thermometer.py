@@ -4,10 +4,10 @@ from sirocco.waves import MeasurementError
 
 COMPARATORS = 15
 LSB = 0.040
-# Setup of the kit flip-flop at its slow corner (1.08 V, 125 C), sharp edges.
-# The thermometer is read this long before the falling clock edge, where the
-# encoder's register would capture it.
-CAPTURE_SETUP = 190e-12
+# The encoder's word register takes the thermometer on the rising edge of clkd
+# that starts the next evaluation. Its inputs must be settled this long before
+# that edge at the slow corner, so the benches read each word there.
+CAPTURE_SETUP = 60e-12
 
 
 def ideal_threshold(comparator):
@@ -37,21 +37,15 @@ def decision_instants(time, clock, supply, skip=0):
     """Evaluating edges and the capture instants that follow them.
 
     Each evaluation starts at a rising clock edge and is read CAPTURE_SETUP
-    before the next falling edge.
+    before the next rising edge, which starts the following evaluation.
     """
-    level = supply / 2
-    rises = crossings(time, clock, level, rising=True)
-    falls = crossings(time, clock, level, rising=False)
-    pairs = []
-    for rise in rises[skip:]:
-        later = falls[falls > rise]
-        if later.size:
-            pairs.append((rise, later[0] - CAPTURE_SETUP))
-    if not pairs:
-        raise MeasurementError("no evaluating clock edge followed by a falling edge")
-    edges, captures = np.array(pairs).T
+    rises = crossings(time, clock, supply / 2, rising=True)[skip:]
+    if rises.size < 2:
+        raise MeasurementError("no evaluating clock edge followed by another")
+    edges = rises[:-1]
+    captures = rises[1:] - CAPTURE_SETUP
     if np.any(captures <= edges):
-        raise MeasurementError("the clock is high for less than the capture setup")
+        raise MeasurementError("the clock period is shorter than the capture setup")
     return edges, captures
 
 
@@ -64,9 +58,9 @@ def words(levels, supply):
 
 
 def undecided(levels, supply):
-    """Decisions in which some output is not within 30% of the supply of a rail."""
+    """Decisions in which some output lies between 20% and 80% of the supply."""
     levels = np.asarray(levels, dtype=float)
-    return np.any(np.abs(levels - supply / 2) < 0.2 * supply, axis=1)
+    return np.any(np.abs(levels - supply / 2) < 0.3 * supply, axis=1)
 
 
 def bubbles(thermometer, unsure=None):
@@ -135,3 +129,17 @@ def thresholds(inputs, thermometer):
 def threshold_errors(measured):
     ideal = np.array([ideal_threshold(k) for k in range(1, COMPARATORS + 1)])
     return np.asarray(measured) - ideal
+
+
+def shift_and_gain(errors):
+    """Common shift and gain error of the fifteen thresholds.
+
+    The errors are fitted as shift + gain x ideal threshold by least squares.
+    A positive gain puts the outer thresholds too far out.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != (COMPARATORS,) or not np.all(np.isfinite(errors)):
+        raise MeasurementError(f"expected {COMPARATORS} finite threshold errors")
+    ideal = np.array([ideal_threshold(k) for k in range(1, COMPARATORS + 1)])
+    gain, shift = np.polyfit(ideal, errors, 1)
+    return float(shift), float(gain)

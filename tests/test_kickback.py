@@ -83,6 +83,8 @@ def whole_records(kick_comparator, kick):
     for k in range(1, 16):
         held[f"rp{k}"] = np.full_like(time, 0.54 + 0.02 * k)
         held[f"rn{k}"] = np.full_like(time, 0.54 + 0.02 * (16 - k))
+        held[f"sp{k}"] = np.full_like(time, 0.71)
+        held[f"sn{k}"] = np.full_like(time, 0.69)
     clocked = {name: values.copy() for name, values in held.items()}
     clocked["clkd"] = clock
     # compensation clock 100 ps behind clkd on its rising edge and 40 ps on its falling edge
@@ -137,3 +139,34 @@ def test_residual_is_read_before_the_edge_own_kick():
     assert figures["cm_diff_integration_mv"] > 1.0
     assert figures["clkd_rise_ps"] == pytest.approx(32.0, rel=0.05)
     assert figures["clkc_lag_rise_ps"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_common_mode_is_read_at_the_signal_pins():
+    clocked, held = whole_records(4, 0.0)
+    # the bus moves but the pins behind the gates do not, so nothing is read
+    clocked["vinp"] = clocked["vinp"] + 5e-3
+    clocked["vinn"] = clocked["vinn"] + 5e-3
+    assert kickback.measure(clocked, held, 1.2)["cm_diff_mv"] == pytest.approx(0.0, abs=1e-6)
+    # comparator 9's signal pins rise 3 mV and 1 mV, so its pairs part by 2 mV in common mode
+    clocked["sp9"] = clocked["sp9"] + 3e-3
+    clocked["sn9"] = clocked["sn9"] + 1e-3
+    figures = kickback.measure(clocked, held, 1.2)
+    assert figures["cm_diff_mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["cm_diff9_mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["cm_diff_integration_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_worst_common_mode_in_either_order():
+    for first, second in ((1e-3, 3e-3), (3e-3, 1e-3)):
+        clocked, held = whole_records(4, 0.0)
+        clocked["sp2"] = clocked["sp2"] + 2 * first
+        clocked["sp12"] = clocked["sp12"] + 2 * second
+        figures = kickback.measure(clocked, held, 1.2)
+        assert figures["cm_diff_mv"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_missing_signal_pin_fails():
+    clocked, held = whole_records(4, 2e-3)
+    del held["sn7"]
+    with pytest.raises(MeasurementError, match="sn7"):
+        kickback.measure(clocked, held, 1.2)

@@ -11,8 +11,11 @@ def coherent_sine(amplitude=0.31, samples=72):
     return amplitude * np.sin(2 * np.pi * 31 / 64 * index + 0.1)
 
 
-def with_current(waves, amps):
+def with_current(waves, amps, bus=0.33, pins=0.31):
     waves["qvdd"] = -amps * waves["time"]
+    phase = 2 * np.pi * sine.FREQUENCY * waves["time"]
+    waves["bus"] = bus * np.sin(phase + 0.3)
+    waves["pins1"] = pins * np.sin(phase + 0.1) + 0.002
     return waves
 
 
@@ -22,6 +25,33 @@ def test_full_scale_sine_shows_every_code():
     assert figures["bubbles"] == 0
     assert figures["power_ip_mw"] == pytest.approx(12.0, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(14.5, rel=1e-3)
+
+
+def test_bus_and_pin_amplitudes_are_fitted():
+    waves = with_current(converter(coherent_sine(), ideal_thresholds()), 10e-3, bus=0.33, pins=0.297)
+    figures = sine.measure(waves, SUPPLY, 1e-3)
+    assert figures["bus_amplitude_mv"] == pytest.approx(330, abs=0.5)
+    assert figures["pins1_amplitude_mv"] == pytest.approx(297, abs=0.5)
+    assert figures["pins1_over_bus"] == pytest.approx(0.9, abs=0.002)
+
+
+def test_fit_ignores_offset_and_other_frequencies():
+    time = np.arange(0, 80e-9, 5e-12)
+    signal = 0.7 + 0.2 * np.cos(2 * np.pi * sine.FREQUENCY * time - 1.0) + 0.05 * np.sin(2 * np.pi * 1e9 * time)
+    assert sine.fitted_amplitude(time, signal, 3e-9) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_fit_outside_the_record_fails():
+    time = np.arange(0, 40e-9, 5e-12)
+    with pytest.raises(MeasurementError, match="window"):
+        sine.fitted_amplitude(time, np.sin(time), 1e-9)
+
+
+def test_missing_pin_record_fails():
+    waves = with_current(converter(coherent_sine(), ideal_thresholds()), 10e-3)
+    del waves["pins1"]
+    with pytest.raises(MeasurementError, match="pins1"):
+        sine.measure(waves, SUPPLY, 1e-3)
 
 
 def test_half_scale_sine_misses_the_outer_codes():

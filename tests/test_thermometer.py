@@ -14,13 +14,20 @@ def test_crossings_direction_and_interpolation():
     assert np.allclose(thermometer.crossings(time, signal, 0.25, rising=False), [1.75])
 
 
-def test_capture_sits_setup_before_falling_edge():
-    time = np.arange(0, 3e-9, 1e-12)
+def test_capture_sits_setup_before_next_rising_edge():
+    time = np.arange(0, 3.5e-9, 1e-12)
     clock = np.where(np.mod(time - 0.25e-9, 1e-9) < 0.3e-9, SUPPLY, 0.0)
     edges, captures = thermometer.decision_instants(time, clock, SUPPLY)
-    assert np.allclose(edges[:2], [0.25e-9, 1.25e-9], atol=1e-12)
-    # clock high for 300 ps: capture 190 ps before the fall, 110 ps after the rise
-    assert np.allclose(captures - edges, 110e-12, atol=1e-12)
+    # rises at 0.25, 1.25, 2.25 and 3.25 ns; the last one only closes the third evaluation
+    assert np.allclose(edges, [0.25e-9, 1.25e-9, 2.25e-9], atol=1e-12)
+    assert np.allclose(captures, [1.19e-9, 2.19e-9, 3.19e-9], atol=1e-12)
+
+
+def test_capture_needs_a_following_edge():
+    time = np.arange(0, 1e-9, 1e-12)
+    clock = np.where((time > 0.25e-9) & (time < 0.75e-9), SUPPLY, 0.0)
+    with pytest.raises(MeasurementError, match="followed by another"):
+        thermometer.decision_instants(time, clock, SUPPLY)
 
 
 def test_monotone_words_have_no_bubbles():
@@ -39,9 +46,12 @@ def test_bubble_and_undecided_words_count():
 
 
 def test_undecided_level():
-    levels = np.full((2, 15), 0.0)
+    levels = np.full((5, 15), 0.0)
     levels[1, 7] = 0.55
-    assert list(thermometer.undecided(levels, SUPPLY)) == [False, True]
+    levels[2, 7] = 0.25   # 21% of the supply
+    levels[3, 7] = 0.23   # 19%
+    levels[4, 7] = 0.97   # 81%
+    assert list(thermometer.undecided(levels, SUPPLY)) == [False, True, True, False, False]
 
 
 def test_wrong_width_fails():
@@ -122,12 +132,41 @@ def test_inverted_input_is_caught():
         ramp.measure(waves, SUPPLY)
 
 
+def test_decision_in_the_reset_phase_is_read_as_its_own_word():
+    # decided 700 ps after the rise, inside the reset phase and before the capture at 940 ps
+    waves = converter(ramp_levels(), ideal_thresholds(), decision_delay=700e-12)
+    figures = ramp.measure(waves, SUPPLY)
+    assert figures["threshold_error_lsb"] <= 0.05 + 1e-9
+
+
 def test_late_decision_is_read_as_the_old_word():
-    # decided 400 ps after the rise, after the capture instant at 310 ps
-    waves = converter(ramp_levels(), ideal_thresholds(), decision_delay=400e-12)
+    # decided 970 ps after the rise, after the capture instant 60 ps before the next rise
+    waves = converter(ramp_levels(), ideal_thresholds(), decision_delay=970e-12)
     figures = ramp.measure(waves, SUPPLY)
     assert figures["threshold_error_lsb"] == pytest.approx(0.1, abs=0.055)
     assert figures["error8_mv"] > 1.0
+
+
+@pytest.mark.parametrize("shift, gain", [(0.004, 0.03), (-0.004, -0.03), (0.010, 0.0), (0.0, 0.05)])
+def test_common_shift_and_gain_error(shift, gain):
+    levels = [shift + (1 + gain) * level for level in ideal_thresholds()]
+    figures = ramp.measure(converter(ramp_levels(-0.4, 0.4), levels), SUPPLY)
+    assert figures["common_shift_mv"] == pytest.approx(1e3 * shift, abs=1.2)
+    assert figures["gain_error_pct"] == pytest.approx(1e2 * gain, abs=0.4)
+    assert figures["gain_error_mv"] == pytest.approx(280 * gain, abs=1.2)
+
+
+def test_shift_and_gain_of_exact_errors():
+    ideal = np.array(ideal_thresholds())
+    shift, gain = thermometer.shift_and_gain(0.002 - 0.01 * ideal)
+    assert shift == pytest.approx(0.002, abs=1e-12)
+    assert gain == pytest.approx(-0.01, abs=1e-12)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(14), np.full(15, np.nan), np.zeros((15, 2))])
+def test_shift_and_gain_refuse_garbled_errors(errors):
+    with pytest.raises(MeasurementError):
+        thermometer.shift_and_gain(errors)
 
 
 def test_bubble_in_ramp_is_counted():
