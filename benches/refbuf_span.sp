@@ -25,24 +25,26 @@ xclk vdd 0 clk clkd clkc clkbuf
 vbuf vdd vddbuf 0
 xbuf vddbuf 0 ibias vrefp_in vrefn_in top bot top bot t8 refbuf
 xnet vdd 0 top bot t8 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15
-+ rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 refnet
++ rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15
++ vinp vinn sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15
++ sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 refnet
 xcwtop top 0 cparasitic c=20f
 xcwbot bot 0 cparasitic c=20f
-xcmp1 vdd 0 clkd clkc vinp vinn rp1 rn1 q1 comparator
-xcmp2 vdd 0 clkd clkc vinp vinn rp2 rn2 q2 comparator
-xcmp3 vdd 0 clkd clkc vinp vinn rp3 rn3 q3 comparator
-xcmp4 vdd 0 clkd clkc vinp vinn rp4 rn4 q4 comparator
-xcmp5 vdd 0 clkd clkc vinp vinn rp5 rn5 q5 comparator
-xcmp6 vdd 0 clkd clkc vinp vinn rp6 rn6 q6 comparator
-xcmp7 vdd 0 clkd clkc vinp vinn rp7 rn7 q7 comparator
-xcmp8 vdd 0 clkd clkc vinp vinn rp8 rn8 q8 comparator
-xcmp9 vdd 0 clkd clkc vinp vinn rp9 rn9 q9 comparator
-xcmp10 vdd 0 clkd clkc vinp vinn rp10 rn10 q10 comparator
-xcmp11 vdd 0 clkd clkc vinp vinn rp11 rn11 q11 comparator
-xcmp12 vdd 0 clkd clkc vinp vinn rp12 rn12 q12 comparator
-xcmp13 vdd 0 clkd clkc vinp vinn rp13 rn13 q13 comparator
-xcmp14 vdd 0 clkd clkc vinp vinn rp14 rn14 q14 comparator
-xcmp15 vdd 0 clkd clkc vinp vinn rp15 rn15 q15 comparator
+xcmp1 vdd 0 clkd clkc sp1 sn1 rp1 rn1 q1 comparator
+xcmp2 vdd 0 clkd clkc sp2 sn2 rp2 rn2 q2 comparator
+xcmp3 vdd 0 clkd clkc sp3 sn3 rp3 rn3 q3 comparator
+xcmp4 vdd 0 clkd clkc sp4 sn4 rp4 rn4 q4 comparator
+xcmp5 vdd 0 clkd clkc sp5 sn5 rp5 rn5 q5 comparator
+xcmp6 vdd 0 clkd clkc sp6 sn6 rp6 rn6 q6 comparator
+xcmp7 vdd 0 clkd clkc sp7 sn7 rp7 rn7 q7 comparator
+xcmp8 vdd 0 clkd clkc sp8 sn8 rp8 rn8 q8 comparator
+xcmp9 vdd 0 clkd clkc sp9 sn9 rp9 rn9 q9 comparator
+xcmp10 vdd 0 clkd clkc sp10 sn10 rp10 rn10 q10 comparator
+xcmp11 vdd 0 clkd clkc sp11 sn11 rp11 rn11 q11 comparator
+xcmp12 vdd 0 clkd clkc sp12 sn12 rp12 rn12 q12 comparator
+xcmp13 vdd 0 clkd clkc sp13 sn13 rp13 rn13 q13 comparator
+xcmp14 vdd 0 clkd clkc sp14 sn14 rp14 rn14 q14 comparator
+xcmp15 vdd 0 clkd clkc sp15 sn15 rp15 rn15 q15 comparator
 
 * ROUTES
 .include $ROOT/benches/routes.inc

@@ -29,3 +29,33 @@ xwrp14 rp14 0 cparasitic c=20f
 xwrn14 rn14 0 cparasitic c=20f
 xwrp15 rp15 0 cparasitic c=20f
 xwrn15 rn15 0 cparasitic c=20f
+xwsp1 sp1 0 cparasitic c=20f
+xwsn1 sn1 0 cparasitic c=20f
+xwsp2 sp2 0 cparasitic c=20f
+xwsn2 sn2 0 cparasitic c=20f
+xwsp3 sp3 0 cparasitic c=20f
+xwsn3 sn3 0 cparasitic c=20f
+xwsp4 sp4 0 cparasitic c=20f
+xwsn4 sn4 0 cparasitic c=20f
+xwsp5 sp5 0 cparasitic c=20f
+xwsn5 sn5 0 cparasitic c=20f
+xwsp6 sp6 0 cparasitic c=20f
+xwsn6 sn6 0 cparasitic c=20f
+xwsp7 sp7 0 cparasitic c=20f
+xwsn7 sn7 0 cparasitic c=20f
+xwsp8 sp8 0 cparasitic c=20f
+xwsn8 sn8 0 cparasitic c=20f
+xwsp9 sp9 0 cparasitic c=20f
+xwsn9 sn9 0 cparasitic c=20f
+xwsp10 sp10 0 cparasitic c=20f
+xwsn10 sn10 0 cparasitic c=20f
+xwsp11 sp11 0 cparasitic c=20f
+xwsn11 sn11 0 cparasitic c=20f
+xwsp12 sp12 0 cparasitic c=20f
+xwsn12 sn12 0 cparasitic c=20f
+xwsp13 sp13 0 cparasitic c=20f
+xwsn13 sn13 0 cparasitic c=20f
+xwsp14 sp14 0 cparasitic c=20f
+xwsn14 sn14 0 cparasitic c=20f
+xwsp15 sp15 0 cparasitic c=20f
+xwsn15 sn15 0 cparasitic c=20f

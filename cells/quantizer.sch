@@ -40,42 +40,74 @@ C {lab_pin.sym} -600 50 0 0 {name=l32 lab=top}
 C {lab_pin.sym} -600 70 0 0 {name=l33 lab=bot}
 C {lab_pin.sym} -600 90 0 0 {name=l34 lab=t8}
 T {feedback taken at the ladder ends, so the wire to the ladder is inside the loop} -800 -80 0 0 0.2 0.2 {}
-C {refnet.sym} -200 0 0 0 {name=xnet}
-C {lab_pin.sym} -300 10 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} -300 30 0 0 {name=l36 lab=vss}
-C {lab_pin.sym} -300 50 0 0 {name=l37 lab=top}
-C {lab_pin.sym} -300 70 0 0 {name=l38 lab=bot}
-C {lab_pin.sym} -300 90 0 0 {name=l39 lab=t8}
-C {lab_pin.sym} -100 10 0 0 {name=l40 lab=rp1}
-C {lab_pin.sym} -100 30 0 0 {name=l41 lab=rp2}
-C {lab_pin.sym} -100 50 0 0 {name=l42 lab=rp3}
-C {lab_pin.sym} -100 70 0 0 {name=l43 lab=rp4}
-C {lab_pin.sym} -100 90 0 0 {name=l44 lab=rp5}
-C {lab_pin.sym} -100 110 0 0 {name=l45 lab=rp6}
-C {lab_pin.sym} -100 130 0 0 {name=l46 lab=rp7}
-C {lab_pin.sym} -100 150 0 0 {name=l47 lab=rp8}
-C {lab_pin.sym} -100 170 0 0 {name=l48 lab=rp9}
-C {lab_pin.sym} -100 190 0 0 {name=l49 lab=rp10}
-C {lab_pin.sym} -100 210 0 0 {name=l50 lab=rp11}
-C {lab_pin.sym} -100 230 0 0 {name=l51 lab=rp12}
-C {lab_pin.sym} -100 250 0 0 {name=l52 lab=rp13}
-C {lab_pin.sym} -100 270 0 0 {name=l53 lab=rp14}
-C {lab_pin.sym} -100 290 0 0 {name=l54 lab=rp15}
-C {lab_pin.sym} -100 310 0 0 {name=l55 lab=rn1}
-C {lab_pin.sym} -100 330 0 0 {name=l56 lab=rn2}
-C {lab_pin.sym} -100 350 0 0 {name=l57 lab=rn3}
-C {lab_pin.sym} -100 370 0 0 {name=l58 lab=rn4}
-C {lab_pin.sym} -100 390 0 0 {name=l59 lab=rn5}
-C {lab_pin.sym} -100 410 0 0 {name=l60 lab=rn6}
-C {lab_pin.sym} -100 430 0 0 {name=l61 lab=rn7}
-C {lab_pin.sym} -100 450 0 0 {name=l62 lab=rn8}
-C {lab_pin.sym} -100 470 0 0 {name=l63 lab=rn9}
-C {lab_pin.sym} -100 490 0 0 {name=l64 lab=rn10}
-C {lab_pin.sym} -100 510 0 0 {name=l65 lab=rn11}
-C {lab_pin.sym} -100 530 0 0 {name=l66 lab=rn12}
-C {lab_pin.sym} -100 550 0 0 {name=l67 lab=rn13}
-C {lab_pin.sym} -100 570 0 0 {name=l68 lab=rn14}
-C {lab_pin.sym} -100 590 0 0 {name=l69 lab=rn15}
+C {refnet.sym} -2200 0 0 0 {name=xnet}
+C {lab_pin.sym} -2300 10 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} -2300 30 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} -2300 50 0 0 {name=l37 lab=top}
+C {lab_pin.sym} -2300 70 0 0 {name=l38 lab=bot}
+C {lab_pin.sym} -2300 90 0 0 {name=l39 lab=t8}
+C {lab_pin.sym} -2100 10 0 0 {name=l40 lab=rp1}
+C {lab_pin.sym} -2100 30 0 0 {name=l41 lab=rp2}
+C {lab_pin.sym} -2100 50 0 0 {name=l42 lab=rp3}
+C {lab_pin.sym} -2100 70 0 0 {name=l43 lab=rp4}
+C {lab_pin.sym} -2100 90 0 0 {name=l44 lab=rp5}
+C {lab_pin.sym} -2100 110 0 0 {name=l45 lab=rp6}
+C {lab_pin.sym} -2100 130 0 0 {name=l46 lab=rp7}
+C {lab_pin.sym} -2100 150 0 0 {name=l47 lab=rp8}
+C {lab_pin.sym} -2100 170 0 0 {name=l48 lab=rp9}
+C {lab_pin.sym} -2100 190 0 0 {name=l49 lab=rp10}
+C {lab_pin.sym} -2100 210 0 0 {name=l50 lab=rp11}
+C {lab_pin.sym} -2100 230 0 0 {name=l51 lab=rp12}
+C {lab_pin.sym} -2100 250 0 0 {name=l52 lab=rp13}
+C {lab_pin.sym} -2100 270 0 0 {name=l53 lab=rp14}
+C {lab_pin.sym} -2100 290 0 0 {name=l54 lab=rp15}
+C {lab_pin.sym} -2100 310 0 0 {name=l55 lab=rn1}
+C {lab_pin.sym} -2100 330 0 0 {name=l56 lab=rn2}
+C {lab_pin.sym} -2100 350 0 0 {name=l57 lab=rn3}
+C {lab_pin.sym} -2100 370 0 0 {name=l58 lab=rn4}
+C {lab_pin.sym} -2100 390 0 0 {name=l59 lab=rn5}
+C {lab_pin.sym} -2100 410 0 0 {name=l60 lab=rn6}
+C {lab_pin.sym} -2100 430 0 0 {name=l61 lab=rn7}
+C {lab_pin.sym} -2100 450 0 0 {name=l62 lab=rn8}
+C {lab_pin.sym} -2100 470 0 0 {name=l63 lab=rn9}
+C {lab_pin.sym} -2100 490 0 0 {name=l64 lab=rn10}
+C {lab_pin.sym} -2100 510 0 0 {name=l65 lab=rn11}
+C {lab_pin.sym} -2100 530 0 0 {name=l66 lab=rn12}
+C {lab_pin.sym} -2100 550 0 0 {name=l67 lab=rn13}
+C {lab_pin.sym} -2100 570 0 0 {name=l68 lab=rn14}
+C {lab_pin.sym} -2100 590 0 0 {name=l69 lab=rn15}
+C {lab_pin.sym} -2300 110 0 0 {name=l35a lab=vinp}
+C {lab_pin.sym} -2300 130 0 0 {name=l35b lab=vinn}
+C {lab_pin.sym} -2100 610 0 0 {name=ls0 lab=sp1}
+C {lab_pin.sym} -2100 630 0 0 {name=ls1 lab=sp2}
+C {lab_pin.sym} -2100 650 0 0 {name=ls2 lab=sp3}
+C {lab_pin.sym} -2100 670 0 0 {name=ls3 lab=sp4}
+C {lab_pin.sym} -2100 690 0 0 {name=ls4 lab=sp5}
+C {lab_pin.sym} -2100 710 0 0 {name=ls5 lab=sp6}
+C {lab_pin.sym} -2100 730 0 0 {name=ls6 lab=sp7}
+C {lab_pin.sym} -2100 750 0 0 {name=ls7 lab=sp8}
+C {lab_pin.sym} -2100 770 0 0 {name=ls8 lab=sp9}
+C {lab_pin.sym} -2100 790 0 0 {name=ls9 lab=sp10}
+C {lab_pin.sym} -2100 810 0 0 {name=ls10 lab=sp11}
+C {lab_pin.sym} -2100 830 0 0 {name=ls11 lab=sp12}
+C {lab_pin.sym} -2100 850 0 0 {name=ls12 lab=sp13}
+C {lab_pin.sym} -2100 870 0 0 {name=ls13 lab=sp14}
+C {lab_pin.sym} -2100 890 0 0 {name=ls14 lab=sp15}
+C {lab_pin.sym} -2100 910 0 0 {name=ls15 lab=sn1}
+C {lab_pin.sym} -2100 930 0 0 {name=ls16 lab=sn2}
+C {lab_pin.sym} -2100 950 0 0 {name=ls17 lab=sn3}
+C {lab_pin.sym} -2100 970 0 0 {name=ls18 lab=sn4}
+C {lab_pin.sym} -2100 990 0 0 {name=ls19 lab=sn5}
+C {lab_pin.sym} -2100 1010 0 0 {name=ls20 lab=sn6}
+C {lab_pin.sym} -2100 1030 0 0 {name=ls21 lab=sn7}
+C {lab_pin.sym} -2100 1050 0 0 {name=ls22 lab=sn8}
+C {lab_pin.sym} -2100 1070 0 0 {name=ls23 lab=sn9}
+C {lab_pin.sym} -2100 1090 0 0 {name=ls24 lab=sn10}
+C {lab_pin.sym} -2100 1110 0 0 {name=ls25 lab=sn11}
+C {lab_pin.sym} -2100 1130 0 0 {name=ls26 lab=sn12}
+C {lab_pin.sym} -2100 1150 0 0 {name=ls27 lab=sn13}
+C {lab_pin.sym} -2100 1170 0 0 {name=ls28 lab=sn14}
+C {lab_pin.sym} -2100 1190 0 0 {name=ls29 lab=sn15}
 C {clkbuf.sym} -200 900 0 0 {name=xclk}
 C {lab_pin.sym} -100 930 0 0 {name=lc0 lab=clkc}
 C {lab_pin.sym} -300 910 0 0 {name=l70 lab=vdd}
@@ -87,8 +119,8 @@ C {lab_pin.sym} 300 10 0 0 {name=lc1_0 lab=vdd}
 C {lab_pin.sym} 300 30 0 0 {name=lc1_1 lab=vss}
 C {lab_pin.sym} 300 50 0 0 {name=lc1_2 lab=clkd}
 C {lab_pin.sym} 300 70 0 0 {name=lc1_3 lab=clkc}
-C {lab_pin.sym} 300 90 0 0 {name=lc1_4 lab=vinp}
-C {lab_pin.sym} 300 110 0 0 {name=lc1_5 lab=vinn}
+C {lab_pin.sym} 300 90 0 0 {name=lc1_4 lab=sp1}
+C {lab_pin.sym} 300 110 0 0 {name=lc1_5 lab=sn1}
 C {lab_pin.sym} 300 130 0 0 {name=lc1_6 lab=rp1}
 C {lab_pin.sym} 300 150 0 0 {name=lc1_7 lab=rn1}
 C {lab_pin.sym} 500 10 0 0 {name=lc1_q lab=q1}
@@ -97,8 +129,8 @@ C {lab_pin.sym} 300 210 0 0 {name=lc2_0 lab=vdd}
 C {lab_pin.sym} 300 230 0 0 {name=lc2_1 lab=vss}
 C {lab_pin.sym} 300 250 0 0 {name=lc2_2 lab=clkd}
 C {lab_pin.sym} 300 270 0 0 {name=lc2_3 lab=clkc}
-C {lab_pin.sym} 300 290 0 0 {name=lc2_4 lab=vinp}
-C {lab_pin.sym} 300 310 0 0 {name=lc2_5 lab=vinn}
+C {lab_pin.sym} 300 290 0 0 {name=lc2_4 lab=sp2}
+C {lab_pin.sym} 300 310 0 0 {name=lc2_5 lab=sn2}
 C {lab_pin.sym} 300 330 0 0 {name=lc2_6 lab=rp2}
 C {lab_pin.sym} 300 350 0 0 {name=lc2_7 lab=rn2}
 C {lab_pin.sym} 500 210 0 0 {name=lc2_q lab=q2}
@@ -107,8 +139,8 @@ C {lab_pin.sym} 300 410 0 0 {name=lc3_0 lab=vdd}
 C {lab_pin.sym} 300 430 0 0 {name=lc3_1 lab=vss}
 C {lab_pin.sym} 300 450 0 0 {name=lc3_2 lab=clkd}
 C {lab_pin.sym} 300 470 0 0 {name=lc3_3 lab=clkc}
-C {lab_pin.sym} 300 490 0 0 {name=lc3_4 lab=vinp}
-C {lab_pin.sym} 300 510 0 0 {name=lc3_5 lab=vinn}
+C {lab_pin.sym} 300 490 0 0 {name=lc3_4 lab=sp3}
+C {lab_pin.sym} 300 510 0 0 {name=lc3_5 lab=sn3}
 C {lab_pin.sym} 300 530 0 0 {name=lc3_6 lab=rp3}
 C {lab_pin.sym} 300 550 0 0 {name=lc3_7 lab=rn3}
 C {lab_pin.sym} 500 410 0 0 {name=lc3_q lab=q3}
@@ -117,8 +149,8 @@ C {lab_pin.sym} 300 610 0 0 {name=lc4_0 lab=vdd}
 C {lab_pin.sym} 300 630 0 0 {name=lc4_1 lab=vss}
 C {lab_pin.sym} 300 650 0 0 {name=lc4_2 lab=clkd}
 C {lab_pin.sym} 300 670 0 0 {name=lc4_3 lab=clkc}
-C {lab_pin.sym} 300 690 0 0 {name=lc4_4 lab=vinp}
-C {lab_pin.sym} 300 710 0 0 {name=lc4_5 lab=vinn}
+C {lab_pin.sym} 300 690 0 0 {name=lc4_4 lab=sp4}
+C {lab_pin.sym} 300 710 0 0 {name=lc4_5 lab=sn4}
 C {lab_pin.sym} 300 730 0 0 {name=lc4_6 lab=rp4}
 C {lab_pin.sym} 300 750 0 0 {name=lc4_7 lab=rn4}
 C {lab_pin.sym} 500 610 0 0 {name=lc4_q lab=q4}
@@ -127,8 +159,8 @@ C {lab_pin.sym} 300 810 0 0 {name=lc5_0 lab=vdd}
 C {lab_pin.sym} 300 830 0 0 {name=lc5_1 lab=vss}
 C {lab_pin.sym} 300 850 0 0 {name=lc5_2 lab=clkd}
 C {lab_pin.sym} 300 870 0 0 {name=lc5_3 lab=clkc}
-C {lab_pin.sym} 300 890 0 0 {name=lc5_4 lab=vinp}
-C {lab_pin.sym} 300 910 0 0 {name=lc5_5 lab=vinn}
+C {lab_pin.sym} 300 890 0 0 {name=lc5_4 lab=sp5}
+C {lab_pin.sym} 300 910 0 0 {name=lc5_5 lab=sn5}
 C {lab_pin.sym} 300 930 0 0 {name=lc5_6 lab=rp5}
 C {lab_pin.sym} 300 950 0 0 {name=lc5_7 lab=rn5}
 C {lab_pin.sym} 500 810 0 0 {name=lc5_q lab=q5}
@@ -137,8 +169,8 @@ C {lab_pin.sym} 300 1010 0 0 {name=lc6_0 lab=vdd}
 C {lab_pin.sym} 300 1030 0 0 {name=lc6_1 lab=vss}
 C {lab_pin.sym} 300 1050 0 0 {name=lc6_2 lab=clkd}
 C {lab_pin.sym} 300 1070 0 0 {name=lc6_3 lab=clkc}
-C {lab_pin.sym} 300 1090 0 0 {name=lc6_4 lab=vinp}
-C {lab_pin.sym} 300 1110 0 0 {name=lc6_5 lab=vinn}
+C {lab_pin.sym} 300 1090 0 0 {name=lc6_4 lab=sp6}
+C {lab_pin.sym} 300 1110 0 0 {name=lc6_5 lab=sn6}
 C {lab_pin.sym} 300 1130 0 0 {name=lc6_6 lab=rp6}
 C {lab_pin.sym} 300 1150 0 0 {name=lc6_7 lab=rn6}
 C {lab_pin.sym} 500 1010 0 0 {name=lc6_q lab=q6}
@@ -147,8 +179,8 @@ C {lab_pin.sym} 300 1210 0 0 {name=lc7_0 lab=vdd}
 C {lab_pin.sym} 300 1230 0 0 {name=lc7_1 lab=vss}
 C {lab_pin.sym} 300 1250 0 0 {name=lc7_2 lab=clkd}
 C {lab_pin.sym} 300 1270 0 0 {name=lc7_3 lab=clkc}
-C {lab_pin.sym} 300 1290 0 0 {name=lc7_4 lab=vinp}
-C {lab_pin.sym} 300 1310 0 0 {name=lc7_5 lab=vinn}
+C {lab_pin.sym} 300 1290 0 0 {name=lc7_4 lab=sp7}
+C {lab_pin.sym} 300 1310 0 0 {name=lc7_5 lab=sn7}
 C {lab_pin.sym} 300 1330 0 0 {name=lc7_6 lab=rp7}
 C {lab_pin.sym} 300 1350 0 0 {name=lc7_7 lab=rn7}
 C {lab_pin.sym} 500 1210 0 0 {name=lc7_q lab=q7}
@@ -157,8 +189,8 @@ C {lab_pin.sym} 300 1410 0 0 {name=lc8_0 lab=vdd}
 C {lab_pin.sym} 300 1430 0 0 {name=lc8_1 lab=vss}
 C {lab_pin.sym} 300 1450 0 0 {name=lc8_2 lab=clkd}
 C {lab_pin.sym} 300 1470 0 0 {name=lc8_3 lab=clkc}
-C {lab_pin.sym} 300 1490 0 0 {name=lc8_4 lab=vinp}
-C {lab_pin.sym} 300 1510 0 0 {name=lc8_5 lab=vinn}
+C {lab_pin.sym} 300 1490 0 0 {name=lc8_4 lab=sp8}
+C {lab_pin.sym} 300 1510 0 0 {name=lc8_5 lab=sn8}
 C {lab_pin.sym} 300 1530 0 0 {name=lc8_6 lab=rp8}
 C {lab_pin.sym} 300 1550 0 0 {name=lc8_7 lab=rn8}
 C {lab_pin.sym} 500 1410 0 0 {name=lc8_q lab=q8}
@@ -167,8 +199,8 @@ C {lab_pin.sym} 300 1610 0 0 {name=lc9_0 lab=vdd}
 C {lab_pin.sym} 300 1630 0 0 {name=lc9_1 lab=vss}
 C {lab_pin.sym} 300 1650 0 0 {name=lc9_2 lab=clkd}
 C {lab_pin.sym} 300 1670 0 0 {name=lc9_3 lab=clkc}
-C {lab_pin.sym} 300 1690 0 0 {name=lc9_4 lab=vinp}
-C {lab_pin.sym} 300 1710 0 0 {name=lc9_5 lab=vinn}
+C {lab_pin.sym} 300 1690 0 0 {name=lc9_4 lab=sp9}
+C {lab_pin.sym} 300 1710 0 0 {name=lc9_5 lab=sn9}
 C {lab_pin.sym} 300 1730 0 0 {name=lc9_6 lab=rp9}
 C {lab_pin.sym} 300 1750 0 0 {name=lc9_7 lab=rn9}
 C {lab_pin.sym} 500 1610 0 0 {name=lc9_q lab=q9}
@@ -177,8 +209,8 @@ C {lab_pin.sym} 300 1810 0 0 {name=lc10_0 lab=vdd}
 C {lab_pin.sym} 300 1830 0 0 {name=lc10_1 lab=vss}
 C {lab_pin.sym} 300 1850 0 0 {name=lc10_2 lab=clkd}
 C {lab_pin.sym} 300 1870 0 0 {name=lc10_3 lab=clkc}
-C {lab_pin.sym} 300 1890 0 0 {name=lc10_4 lab=vinp}
-C {lab_pin.sym} 300 1910 0 0 {name=lc10_5 lab=vinn}
+C {lab_pin.sym} 300 1890 0 0 {name=lc10_4 lab=sp10}
+C {lab_pin.sym} 300 1910 0 0 {name=lc10_5 lab=sn10}
 C {lab_pin.sym} 300 1930 0 0 {name=lc10_6 lab=rp10}
 C {lab_pin.sym} 300 1950 0 0 {name=lc10_7 lab=rn10}
 C {lab_pin.sym} 500 1810 0 0 {name=lc10_q lab=q10}
@@ -187,8 +219,8 @@ C {lab_pin.sym} 300 2010 0 0 {name=lc11_0 lab=vdd}
 C {lab_pin.sym} 300 2030 0 0 {name=lc11_1 lab=vss}
 C {lab_pin.sym} 300 2050 0 0 {name=lc11_2 lab=clkd}
 C {lab_pin.sym} 300 2070 0 0 {name=lc11_3 lab=clkc}
-C {lab_pin.sym} 300 2090 0 0 {name=lc11_4 lab=vinp}
-C {lab_pin.sym} 300 2110 0 0 {name=lc11_5 lab=vinn}
+C {lab_pin.sym} 300 2090 0 0 {name=lc11_4 lab=sp11}
+C {lab_pin.sym} 300 2110 0 0 {name=lc11_5 lab=sn11}
 C {lab_pin.sym} 300 2130 0 0 {name=lc11_6 lab=rp11}
 C {lab_pin.sym} 300 2150 0 0 {name=lc11_7 lab=rn11}
 C {lab_pin.sym} 500 2010 0 0 {name=lc11_q lab=q11}
@@ -197,8 +229,8 @@ C {lab_pin.sym} 300 2210 0 0 {name=lc12_0 lab=vdd}
 C {lab_pin.sym} 300 2230 0 0 {name=lc12_1 lab=vss}
 C {lab_pin.sym} 300 2250 0 0 {name=lc12_2 lab=clkd}
 C {lab_pin.sym} 300 2270 0 0 {name=lc12_3 lab=clkc}
-C {lab_pin.sym} 300 2290 0 0 {name=lc12_4 lab=vinp}
-C {lab_pin.sym} 300 2310 0 0 {name=lc12_5 lab=vinn}
+C {lab_pin.sym} 300 2290 0 0 {name=lc12_4 lab=sp12}
+C {lab_pin.sym} 300 2310 0 0 {name=lc12_5 lab=sn12}
 C {lab_pin.sym} 300 2330 0 0 {name=lc12_6 lab=rp12}
 C {lab_pin.sym} 300 2350 0 0 {name=lc12_7 lab=rn12}
 C {lab_pin.sym} 500 2210 0 0 {name=lc12_q lab=q12}
@@ -207,8 +239,8 @@ C {lab_pin.sym} 300 2410 0 0 {name=lc13_0 lab=vdd}
 C {lab_pin.sym} 300 2430 0 0 {name=lc13_1 lab=vss}
 C {lab_pin.sym} 300 2450 0 0 {name=lc13_2 lab=clkd}
 C {lab_pin.sym} 300 2470 0 0 {name=lc13_3 lab=clkc}
-C {lab_pin.sym} 300 2490 0 0 {name=lc13_4 lab=vinp}
-C {lab_pin.sym} 300 2510 0 0 {name=lc13_5 lab=vinn}
+C {lab_pin.sym} 300 2490 0 0 {name=lc13_4 lab=sp13}
+C {lab_pin.sym} 300 2510 0 0 {name=lc13_5 lab=sn13}
 C {lab_pin.sym} 300 2530 0 0 {name=lc13_6 lab=rp13}
 C {lab_pin.sym} 300 2550 0 0 {name=lc13_7 lab=rn13}
 C {lab_pin.sym} 500 2410 0 0 {name=lc13_q lab=q13}
@@ -217,8 +249,8 @@ C {lab_pin.sym} 300 2610 0 0 {name=lc14_0 lab=vdd}
 C {lab_pin.sym} 300 2630 0 0 {name=lc14_1 lab=vss}
 C {lab_pin.sym} 300 2650 0 0 {name=lc14_2 lab=clkd}
 C {lab_pin.sym} 300 2670 0 0 {name=lc14_3 lab=clkc}
-C {lab_pin.sym} 300 2690 0 0 {name=lc14_4 lab=vinp}
-C {lab_pin.sym} 300 2710 0 0 {name=lc14_5 lab=vinn}
+C {lab_pin.sym} 300 2690 0 0 {name=lc14_4 lab=sp14}
+C {lab_pin.sym} 300 2710 0 0 {name=lc14_5 lab=sn14}
 C {lab_pin.sym} 300 2730 0 0 {name=lc14_6 lab=rp14}
 C {lab_pin.sym} 300 2750 0 0 {name=lc14_7 lab=rn14}
 C {lab_pin.sym} 500 2610 0 0 {name=lc14_q lab=q14}
@@ -227,8 +259,8 @@ C {lab_pin.sym} 300 2810 0 0 {name=lc15_0 lab=vdd}
 C {lab_pin.sym} 300 2830 0 0 {name=lc15_1 lab=vss}
 C {lab_pin.sym} 300 2850 0 0 {name=lc15_2 lab=clkd}
 C {lab_pin.sym} 300 2870 0 0 {name=lc15_3 lab=clkc}
-C {lab_pin.sym} 300 2890 0 0 {name=lc15_4 lab=vinp}
-C {lab_pin.sym} 300 2910 0 0 {name=lc15_5 lab=vinn}
+C {lab_pin.sym} 300 2890 0 0 {name=lc15_4 lab=sp15}
+C {lab_pin.sym} 300 2910 0 0 {name=lc15_5 lab=sn15}
 C {lab_pin.sym} 300 2930 0 0 {name=lc15_6 lab=rp15}
 C {lab_pin.sym} 300 2950 0 0 {name=lc15_7 lab=rn15}
 C {lab_pin.sym} 500 2810 0 0 {name=lc15_q lab=q15}
@@ -243,11 +275,11 @@ T {buffer to ladder end, 100 um of Metal3} -240 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -100 1200 0 0 {name=Cwinp model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} -100 1170 0 0 {name=l198 lab=vinp}
 C {lab_pin.sym} -100 1230 0 0 {name=l199 lab=vss}
-T {input run along fifteen comparators, 300 um} -40 1190 0 0 0.2 0.2 {}
+T {input run to and along the mirror gates in refnet's gate array} -40 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1200 0 0 {name=Cwinn model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 100 1170 0 0 {name=l200 lab=vinn}
 C {lab_pin.sym} 100 1230 0 0 {name=l201 lab=vss}
-T {input run along fifteen comparators, 300 um} 160 1190 0 0 0.2 0.2 {}
+T {input run to and along the mirror gates in refnet's gate array} 160 1190 0 0 0.2 0.2 {}
 T {ROUTES FROM THE GATE ARRAY, about 150 um each} -100 1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -100 1400 0 0 {name=Cwrp1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -100 1370 0 0 {name=lwrp1 lab=rp1}
@@ -339,3 +371,94 @@ C {lab_pin.sym} 1460 1570 0 0 {name=lwrn14g lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1580 1540 0 0 {name=Cwrn15 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1580 1510 0 0 {name=lwrn15 lab=rn15}
 C {lab_pin.sym} 1580 1570 0 0 {name=lwrn15g lab=vss}
+T {SIGNAL ROUTES FROM THE MIRROR GATES, about 150 um each} -100 1700 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -100 1800 0 0 {name=Cwsp1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -100 1770 0 0 {name=lwsp1 lab=sp1}
+C {lab_pin.sym} -100 1830 0 0 {name=lwsp1g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 1940 0 0 {name=Cwsn1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -100 1910 0 0 {name=lwsn1 lab=sn1}
+C {lab_pin.sym} -100 1970 0 0 {name=lwsn1g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 20 1800 0 0 {name=Cwsp2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=lwsp2 lab=sp2}
+C {lab_pin.sym} 20 1830 0 0 {name=lwsp2g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 20 1940 0 0 {name=Cwsn2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 20 1910 0 0 {name=lwsn2 lab=sn2}
+C {lab_pin.sym} 20 1970 0 0 {name=lwsn2g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 140 1800 0 0 {name=Cwsp3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 140 1770 0 0 {name=lwsp3 lab=sp3}
+C {lab_pin.sym} 140 1830 0 0 {name=lwsp3g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 140 1940 0 0 {name=Cwsn3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 140 1910 0 0 {name=lwsn3 lab=sn3}
+C {lab_pin.sym} 140 1970 0 0 {name=lwsn3g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1800 0 0 {name=Cwsp4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 260 1770 0 0 {name=lwsp4 lab=sp4}
+C {lab_pin.sym} 260 1830 0 0 {name=lwsp4g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1940 0 0 {name=Cwsn4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 260 1910 0 0 {name=lwsn4 lab=sn4}
+C {lab_pin.sym} 260 1970 0 0 {name=lwsn4g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 380 1800 0 0 {name=Cwsp5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 380 1770 0 0 {name=lwsp5 lab=sp5}
+C {lab_pin.sym} 380 1830 0 0 {name=lwsp5g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 380 1940 0 0 {name=Cwsn5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 380 1910 0 0 {name=lwsn5 lab=sn5}
+C {lab_pin.sym} 380 1970 0 0 {name=lwsn5g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 1800 0 0 {name=Cwsp6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 1770 0 0 {name=lwsp6 lab=sp6}
+C {lab_pin.sym} 500 1830 0 0 {name=lwsp6g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 1940 0 0 {name=Cwsn6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 1910 0 0 {name=lwsn6 lab=sn6}
+C {lab_pin.sym} 500 1970 0 0 {name=lwsn6g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 620 1800 0 0 {name=Cwsp7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=lwsp7 lab=sp7}
+C {lab_pin.sym} 620 1830 0 0 {name=lwsp7g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 620 1940 0 0 {name=Cwsn7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 620 1910 0 0 {name=lwsn7 lab=sn7}
+C {lab_pin.sym} 620 1970 0 0 {name=lwsn7g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 740 1800 0 0 {name=Cwsp8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 740 1770 0 0 {name=lwsp8 lab=sp8}
+C {lab_pin.sym} 740 1830 0 0 {name=lwsp8g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 740 1940 0 0 {name=Cwsn8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 740 1910 0 0 {name=lwsn8 lab=sn8}
+C {lab_pin.sym} 740 1970 0 0 {name=lwsn8g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 1800 0 0 {name=Cwsp9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 860 1770 0 0 {name=lwsp9 lab=sp9}
+C {lab_pin.sym} 860 1830 0 0 {name=lwsp9g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 1940 0 0 {name=Cwsn9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 860 1910 0 0 {name=lwsn9 lab=sn9}
+C {lab_pin.sym} 860 1970 0 0 {name=lwsn9g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 1800 0 0 {name=Cwsp10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 980 1770 0 0 {name=lwsp10 lab=sp10}
+C {lab_pin.sym} 980 1830 0 0 {name=lwsp10g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 1940 0 0 {name=Cwsn10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 980 1910 0 0 {name=lwsn10 lab=sn10}
+C {lab_pin.sym} 980 1970 0 0 {name=lwsn10g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 1800 0 0 {name=Cwsp11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 1770 0 0 {name=lwsp11 lab=sp11}
+C {lab_pin.sym} 1100 1830 0 0 {name=lwsp11g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 1940 0 0 {name=Cwsn11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 1910 0 0 {name=lwsn11 lab=sn11}
+C {lab_pin.sym} 1100 1970 0 0 {name=lwsn11g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1220 1800 0 0 {name=Cwsp12 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=lwsp12 lab=sp12}
+C {lab_pin.sym} 1220 1830 0 0 {name=lwsp12g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1220 1940 0 0 {name=Cwsn12 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1220 1910 0 0 {name=lwsn12 lab=sn12}
+C {lab_pin.sym} 1220 1970 0 0 {name=lwsn12g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 1800 0 0 {name=Cwsp13 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1340 1770 0 0 {name=lwsp13 lab=sp13}
+C {lab_pin.sym} 1340 1830 0 0 {name=lwsp13g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 1940 0 0 {name=Cwsn13 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1340 1910 0 0 {name=lwsn13 lab=sn13}
+C {lab_pin.sym} 1340 1970 0 0 {name=lwsn13g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1460 1800 0 0 {name=Cwsp14 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1460 1770 0 0 {name=lwsp14 lab=sp14}
+C {lab_pin.sym} 1460 1830 0 0 {name=lwsp14g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1460 1940 0 0 {name=Cwsn14 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1460 1910 0 0 {name=lwsn14 lab=sn14}
+C {lab_pin.sym} 1460 1970 0 0 {name=lwsn14g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1580 1800 0 0 {name=Cwsp15 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1580 1770 0 0 {name=lwsp15 lab=sp15}
+C {lab_pin.sym} 1580 1830 0 0 {name=lwsp15g lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1580 1940 0 0 {name=Cwsn15 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1580 1910 0 0 {name=lwsn15 lab=sn15}
+C {lab_pin.sym} 1580 1970 0 0 {name=lwsn15g lab=vss}

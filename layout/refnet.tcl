@@ -41,6 +41,29 @@ set ntap_left [expr {$pmos_p_x + $pmos_half + 0.35}]
 set ntap_right [expr {$ntap_left + 0.8}]
 set well_right [expr {$ntap_right + 0.3}]
 
+# Mirror gates
+# The signal side follows the reference side to its right with its own vdd
+# rail and the two NMOS, then each PMOS in a well on its own bus node. The vss
+# rail of the signal side sits in the gap between the two bus wells.
+set signal_vdd_rail [list [expr {$ntap_right + 0.25}] [expr {$ntap_right + 0.85}]]
+set nmos_sp_x [expr {[lindex $signal_vdd_rail 1] + 0.25 + $nmos_half}]
+set nmos_sn_x [expr {$nmos_sp_x + 2 * $nmos_half + 0.5}]
+set vinn_well_left [expr {$nmos_sn_x + $nmos_half + 0.35}]
+set vinn_tie [list [expr {$vinn_well_left + 0.3}] [expr {$vinn_well_left + 1.1}]]
+set pmos_sn_x [expr {[lindex $vinn_tie 1] + 0.35 + $pmos_half}]
+set vinn_well_right [expr {$pmos_sn_x + $pmos_half + 0.35}]
+set signal_vss_rail [list [expr {$vinn_well_right + 0.5}] [expr {$vinn_well_right + 1.3}]]
+set vinp_well_left [expr {$vinn_well_right + 1.8}]
+set pmos_sp_x [expr {$vinp_well_left + 0.35 + $pmos_half}]
+set vinp_tie [list [expr {$pmos_sp_x + $pmos_half + 0.35}] [expr {$pmos_sp_x + $pmos_half + 1.15}]]
+set vinp_well_right [expr {[lindex $vinp_tie 1] + 0.3}]
+
+# Each bus runs up the array over its own row straps: vinn in Metal2 over the
+# outer source column of the sn PMOS, vinp in Metal3 over its well tie.
+set vinn_column [expr {$pmos_sn_x + $pmos_nf / 2 * ($pmos_l + $contact_pitch_extra)}]
+set vinn_line [list [expr {$vinn_column - 0.1}] [expr {$vinn_column + 0.4}]]
+set vinp_line $vinp_tie
+
 set head_outer [expr {$segment_l / 2.0 + 0.345}]   ;# outer edge of the head's Metal2
 set head_inner [expr {$head_outer - 1.0}]
 set head_half [expr {$segment_w / 2.0 - 0.07}]
@@ -123,43 +146,71 @@ paint_box metal2 $left_outer [expr {$top_bar - 0.35}] $right_outer [expr {$top_b
 # RAILS
 set array_bottom -4.5
 set array_top [expr {$taps * $pitch + 4.5}]
-paint_box metal1 {*}[lindex $vdd_rail 0] $array_bottom [lindex $vdd_rail 1] $array_top
-paint_box metal1 [lindex $vss_rail 0] $array_bottom [lindex $vss_rail 1] $array_top
-paint_box psd [lindex $vss_rail 0] [expr {$array_bottom + 0.2}] [lindex $vss_rail 1] [expr {$array_top - 0.2}]
-# The tie's contacts stop short of its ends, because Magic puts the cuts on a
-# fixed grid and can leave less Activ than Cnt.c asks for at an end.
-paint_box psc [lindex $vss_rail 0] [expr {$array_bottom + 0.35}] [lindex $vss_rail 1] [expr {$array_top - 0.35}]
+foreach rail [list $vdd_rail $signal_vdd_rail] {
+    paint_box metal1 [lindex $rail 0] $array_bottom [lindex $rail 1] $array_top
+}
+foreach rail [list $vss_rail $signal_vss_rail] {
+    paint_box metal1 [lindex $rail 0] $array_bottom [lindex $rail 1] $array_top
+    paint_box psd [lindex $rail 0] [expr {$array_bottom + 0.2}] [lindex $rail 1] [expr {$array_top - 0.2}]
+    # The tie's contacts stop short of its ends, because Magic puts the cuts on a
+    # fixed grid and can leave less Activ than Cnt.c asks for at an end.
+    paint_box psc [lindex $rail 0] [expr {$array_bottom + 0.35}] [lindex $rail 1] [expr {$array_top - 0.35}]
+}
 
-# MIM bottom plates, one vss sheet over ladder and gates, fed at both ends
-paint_box metal5 $left_outer $array_bottom $well_right $array_top
-foreach y [list [expr {$array_bottom + 0.5}] [expr {$array_top - 2.5}]] {
-    foreach via {via1 via2 via3 via4} {
-        paint_box $via [lindex $vss_rail 0] $y [lindex $vss_rail 1] [expr {$y + 2.0}]
+# vdd rails joined in Metal3 below the array
+set link [list [expr {$array_bottom - 1.95}] [expr {$array_bottom - 1.25}]]
+foreach rail [list $vdd_rail $signal_vdd_rail] {
+    paint_box metal1 [lindex $rail 0] [lindex $link 0] [lindex $rail 1] $array_bottom
+    foreach via {via1 via2} {
+        paint_box $via [lindex $rail 0] [lindex $link 0] [lindex $rail 1] [lindex $link 1]
     }
 }
+paint_box metal3 [lindex $vdd_rail 0] [lindex $link 0] [lindex $signal_vdd_rail 1] [lindex $link 1]
+
+# MIM bottom plates, one vss sheet over the whole cell, fed from both vss rails at both ends
+paint_box metal5 $left_outer $array_bottom $vinp_well_right $array_top
+foreach rail [list $vss_rail $signal_vss_rail] {
+    foreach y [list [expr {$array_bottom + 0.5}] [expr {$array_top - 2.5}]] {
+        foreach via {via1 via2 via3 via4} {
+            paint_box $via [lindex $rail 0] $y [lindex $rail 1] [expr {$y + 2.0}]
+        }
+    }
+}
+
+# bus lines, from the first row's source straps to the last
+set bus_bottom [expr {[row_y 1] + [lindex $tap_strap 0]}]
+set bus_top [expr {[row_y $taps] + [lindex $tap_strap 1]}]
+paint_box metal2 [lindex $vinn_line 0] $bus_bottom [lindex $vinn_line 1] $bus_top
+paint_box metal3 [lindex $vinp_line 0] $bus_bottom [lindex $vinp_line 1] $bus_top
 
 # GATE ARRAY
 # Sources face the tap strap below, drains face the comparator straps above.
 # The refp gate pair sits outside the refn pair, and its strap runs in Metal3
 # over the refn strap.
-proc draw_gate {cell x yc nf l side} {
+proc draw_gate {cell x yc nf l drain source} {
     global contact_pitch_extra half tap_strap drain_strap
     getcell $cell child 0 0 parent $x $yc
     set contact [expr {$l + $contact_pitch_extra}]
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [expr {$x + ($i - $nf / 2.0) * $contact}]
         if {$i % 2 == 0} {
-            paint_box metal2 [expr {$cx - 0.1}] [expr {$yc + [lindex $tap_strap 0]}] \
-                [expr {$cx + 0.1}] [expr {$yc - $half + 0.3}]
-        } elseif {$side eq "rn"} {
-            paint_box metal2 [expr {$cx - 0.1}] [expr {$yc + $half - 0.3}] \
-                [expr {$cx + 0.1}] [expr {$yc + [lindex $drain_strap 1]}]
+            set_finger $cx [expr {$yc - $half + 0.3}] [expr {$yc + [lindex $tap_strap 1]}] \
+                [expr {$yc + [lindex $tap_strap 0]}] $source
         } else {
-            paint_box metal2 [expr {$cx - 0.1}] [expr {$yc + $half - 0.3}] \
-                [expr {$cx + 0.1}] [expr {$yc + [lindex $drain_strap 0]}]
-            paint_box via2 [expr {$cx - 0.25}] [expr {$yc + [lindex $drain_strap 0]}] \
-                [expr {$cx + 0.25}] [expr {$yc + [lindex $drain_strap 1]}]
+            set_finger $cx [expr {$yc + $half - 0.3}] [expr {$yc + [lindex $drain_strap 0]}] \
+                [expr {$yc + [lindex $drain_strap 1]}] $drain
         }
+    }
+}
+
+# A finger runs in Metal2 from its contact column to the strap. A Metal3
+# strap is reached through a Via2 across the whole strap.
+proc set_finger {cx from near far layer} {
+    if {$layer eq "metal2"} {
+        paint_box metal2 [expr {$cx - 0.1}] [expr {min($from, $far)}] [expr {$cx + 0.1}] [expr {max($from, $far)}]
+    } else {
+        paint_box metal2 [expr {$cx - 0.1}] [expr {min($from, $near)}] [expr {$cx + 0.1}] [expr {max($from, $near)}]
+        paint_box via2 [expr {$cx - 0.25}] [expr {min($near, $far)}] [expr {$cx + 0.25}] [expr {max($near, $far)}]
     }
 }
 
@@ -178,10 +229,10 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
     set yc [row_y $tap]
     set partner [expr {$taps + 1 - $tap}]
 
-    draw_gate $nmos $nmos_p_x $yc $nmos_nf $nmos_l rp
-    draw_gate $nmos $nmos_n_x $yc $nmos_nf $nmos_l rn
-    draw_gate $pmos $pmos_n_x $yc $pmos_nf $pmos_l rn
-    draw_gate $pmos $pmos_p_x $yc $pmos_nf $pmos_l rp
+    draw_gate $nmos $nmos_p_x $yc $nmos_nf $nmos_l metal3 metal2
+    draw_gate $nmos $nmos_n_x $yc $nmos_nf $nmos_l metal2 metal2
+    draw_gate $pmos $pmos_n_x $yc $pmos_nf $pmos_l metal2 metal2
+    draw_gate $pmos $pmos_p_x $yc $pmos_nf $pmos_l metal3 metal2
 
     # gates
     gate_bars [lindex $vdd_rail 0] [expr {$nmos_n_x + $nmos_pad}] $yc
@@ -202,6 +253,30 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
     set drain_y1 [expr {$yc + [lindex $drain_strap 1]}]
     paint_box metal2 [expr {$nmos_n_x - $nmos_drain}] $drain_y0 [expr {$pmos_n_x + $pmos_drain}] $drain_y1
     paint_box metal3 [expr {$nmos_p_x - 0.25}] $drain_y0 [expr {$pmos_p_x + $pmos_drain + 0.15}] $drain_y1
+
+    # mirror gates, sp of comparator tap and sn of comparator partner
+    draw_gate $nmos $nmos_sp_x $yc $nmos_nf $nmos_l metal3 metal3
+    draw_gate $nmos $nmos_sn_x $yc $nmos_nf $nmos_l metal2 metal2
+    draw_gate $pmos $pmos_sn_x $yc $pmos_nf $pmos_l metal2 metal2
+    draw_gate $pmos $pmos_sp_x $yc $pmos_nf $pmos_l metal3 metal3
+    gate_bars [lindex $signal_vdd_rail 0] [expr {$nmos_sn_x + $nmos_pad}] $yc
+    gate_bars [expr {$pmos_sn_x - $pmos_pad}] [expr {$pmos_sp_x + $pmos_pad}] $yc
+
+    # bus wells
+    foreach {left right tie} [list $vinn_well_left $vinn_well_right $vinn_tie $vinp_well_left $vinp_well_right $vinp_tie] {
+        paint_box nwell $left [expr {$yc - $half - 0.32}] $right [expr {$yc + $half + 0.32}]
+        paint_box nsd [lindex $tie 0] [expr {$yc - $half}] [lindex $tie 1] [expr {$yc + $half}]
+        paint_box nsc [lindex $tie 0] [expr {$yc - $half}] [lindex $tie 1] [expr {$yc + $half}]
+        paint_box metal1 [lindex $tie 0] $tap_y0 [lindex $tie 1] [expr {$yc + $half}]
+        paint_box via1 [lindex $tie 0] $tap_y0 [lindex $tie 1] $tap_y1
+    }
+    paint_box via2 [lindex $vinp_tie 0] $tap_y0 [lindex $vinp_tie 1] $tap_y1
+
+    # bus and signal straps
+    paint_box metal2 [expr {$nmos_sn_x - $nmos_half + 0.05}] $tap_y0 [lindex $vinn_line 1] $tap_y1
+    paint_box metal3 [expr {$nmos_sp_x - $nmos_half - 0.1}] $tap_y0 [lindex $vinp_tie 1] $tap_y1
+    paint_box metal2 [expr {$nmos_sn_x - $nmos_drain}] $drain_y0 [expr {$pmos_sn_x + $pmos_drain}] $drain_y1
+    paint_box metal3 [expr {$nmos_sp_x - 0.25}] $drain_y0 [expr {$pmos_sp_x + $pmos_drain + 0.15}] $drain_y1
 
     # tap capacitor, top plate reached through a stack on the tap strap
     set joint [expr {$yc + $joint_offset}]
@@ -235,6 +310,15 @@ for {set index 1} {$index <= $taps} {incr index} {
 }
 for {set index 1} {$index <= $taps} {incr index} {
     port_label rn$index metal2 $nmos_n_x [lindex $rn_label($index) 0] [expr {$nmos_n_x + 1}] [lindex $rn_label($index) 1]
+}
+
+port_label vinp metal3 [lindex $vinp_line 0] [lindex $tap_label(1) 0] [lindex $vinp_line 1] [lindex $tap_label(1) 1]
+port_label vinn metal2 [lindex $vinn_line 0] [lindex $tap_label(1) 0] [lindex $vinn_line 1] [lindex $tap_label(1) 1]
+for {set index 1} {$index <= $taps} {incr index} {
+    port_label sp$index metal3 $nmos_sp_x [lindex $drain_label($index) 0] [expr {$nmos_sp_x + 1}] [lindex $drain_label($index) 1]
+}
+for {set index 1} {$index <= $taps} {incr index} {
+    port_label sn$index metal2 $nmos_sn_x [lindex $rn_label($index) 0] [expr {$nmos_sn_x + 1}] [lindex $rn_label($index) 1]
 }
 
 # TAP NAMES

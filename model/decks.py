@@ -17,12 +17,13 @@ vdd vdd 0 {{vdd}}
 """
 
 
-def comparators(reference_pins):
+def comparators(reference_pins, signal_pins=lambda k: ("vinp", "vinn")):
     """Fifteen comparators on the clock buffer, each q loaded by a register's input."""
     lines = ["xclk vdd 0 clk clkd clkc clkbuf"]
     for k in range(1, COMPARATORS + 1):
         refp, refn = reference_pins(k)
-        lines.append(f"xcmp{k} vdd 0 clkd clkc vinp vinn {refp} {refn} q{k} comparator")
+        signalp, signaln = signal_pins(k)
+        lines.append(f"xcmp{k} vdd 0 clkd clkc {signalp} {signaln} {refp} {refn} q{k} comparator")
         lines.append(f"xload{k} qb{k} q{k} vdd 0 sg13g2_inv_1")
     return "\n".join(lines) + "\n"
 
@@ -53,15 +54,18 @@ vbot botsrc 0 0.54
 xrtop topsrc top 0 rsil w=4u l=1.575u
 xrbot botsrc bot 0 rsil w=4u l=1.575u
 xnet vdd 0 top bot t8 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15
-+ rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 refnet
++ rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15
++ vinp vinn sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15
++ sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 refnet
 vclk clk 0 0
 vinp inp_src 0 0.70
 vinn inn_src 0 0.70
 """
     deck += INPUTS
-    deck += comparators(lambda k: (f"rp{k}", f"rn{k}"))
+    deck += comparators(lambda k: (f"rp{k}", f"rn{k}"), lambda k: (f"sp{k}", f"sn{k}"))
     for k in range(1, COMPARATORS + 1):
         deck += f"xwrp{k} rp{k} 0 cparasitic c=20f\nxwrn{k} rn{k} 0 cparasitic c=20f\n"
+        deck += f"xwsp{k} sp{k} 0 cparasitic c=20f\nxwsn{k} sn{k} 0 cparasitic c=20f\n"
     pins = [f"rp{k}" for k in range(1, 16)] + [f"rn{k}" for k in range(1, 16)]
     for pin in pins:
         deck += f"i{pin} 0 {pin} dc 0 ac 0\n"

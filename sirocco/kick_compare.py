@@ -14,7 +14,7 @@ MIM_LADDER = Path("cells/refnet_mim.spice")
 
 def with_mim_ladder(quantizer):
     """The quantizer netlist with refnet's instance swapped for the MIM-decoupled ladder."""
-    swapped, count = re.subn(r"^(\+[^\n]*\brn15) refnet$", r"\1 refnet_mim", quantizer, flags=re.MULTILINE)
+    swapped, count = re.subn(r"^([x+][^\n]*\S) refnet$", r"\1 refnet_mim", quantizer, flags=re.MULTILINE | re.IGNORECASE)
     if count != 1:
         raise MeasurementError(f"expected one refnet instance in the quantizer netlist, found {count}")
     return swapped
