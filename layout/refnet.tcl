@@ -58,11 +58,13 @@ set pmos_sp_x [expr {$vinp_well_left + 0.35 + $pmos_half}]
 set vinp_tie [list [expr {$pmos_sp_x + $pmos_half + 0.35}] [expr {$pmos_sp_x + $pmos_half + 1.15}]]
 set vinp_well_right [expr {[lindex $vinp_tie 1] + 0.3}]
 
-# Each bus runs up the array over its own row straps: vinn in Metal2 over the
-# outer source column of the sn PMOS, vinp in Metal3 over its well tie.
+# Each bus runs up the array over its own source straps, vinn in Metal2 over
+# the outer source column of the sn PMOS and vinp in Metal3 on both sides of
+# the sp drain strap. All source straps are in Metal2, so that the sp strap in
+# Metal3 has no neighbour in the row above, as the rp strap has none.
 set vinn_column [expr {$pmos_sn_x + $pmos_nf / 2 * ($pmos_l + $contact_pitch_extra)}]
 set vinn_line [list [expr {$vinn_column - 0.1}] [expr {$vinn_column + 0.4}]]
-set vinp_line $vinp_tie
+set vinp_lines [list $signal_vdd_rail $vinp_tie]
 
 set head_outer [expr {$segment_l / 2.0 + 0.345}]   ;# outer edge of the head's Metal2
 set head_inner [expr {$head_outer - 1.0}]
@@ -180,8 +182,12 @@ foreach rail [list $vss_rail $signal_vss_rail] {
 # bus lines, from the first row's source straps to the last
 set bus_bottom [expr {[row_y 1] + [lindex $tap_strap 0]}]
 set bus_top [expr {[row_y $taps] + [lindex $tap_strap 1]}]
+set vinp_bar [expr {[row_y $taps] + [lindex $drain_strap 1] + 0.5}]
 paint_box metal2 [lindex $vinn_line 0] $bus_bottom [lindex $vinn_line 1] $bus_top
-paint_box metal3 [lindex $vinp_line 0] $bus_bottom [lindex $vinp_line 1] $bus_top
+foreach line $vinp_lines {
+    paint_box metal3 [lindex $line 0] $bus_bottom [lindex $line 1] [expr {$vinp_bar + 0.8}]
+}
+paint_box metal3 [lindex $signal_vdd_rail 0] $vinp_bar [lindex $vinp_tie 1] [expr {$vinp_bar + 0.8}]
 
 # GATE ARRAY
 # Sources face the tap strap below, drains face the comparator straps above.
@@ -255,10 +261,10 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
     paint_box metal3 [expr {$nmos_p_x - 0.25}] $drain_y0 [expr {$pmos_p_x + $pmos_drain + 0.15}] $drain_y1
 
     # mirror gates, sp of comparator tap and sn of comparator partner
-    draw_gate $nmos $nmos_sp_x $yc $nmos_nf $nmos_l metal3 metal3
+    draw_gate $nmos $nmos_sp_x $yc $nmos_nf $nmos_l metal3 metal2
     draw_gate $nmos $nmos_sn_x $yc $nmos_nf $nmos_l metal2 metal2
     draw_gate $pmos $pmos_sn_x $yc $pmos_nf $pmos_l metal2 metal2
-    draw_gate $pmos $pmos_sp_x $yc $pmos_nf $pmos_l metal3 metal3
+    draw_gate $pmos $pmos_sp_x $yc $pmos_nf $pmos_l metal3 metal2
     gate_bars [lindex $signal_vdd_rail 0] [expr {$nmos_sn_x + $nmos_pad}] $yc
     gate_bars [expr {$pmos_sn_x - $pmos_pad}] [expr {$pmos_sp_x + $pmos_pad}] $yc
 
@@ -270,11 +276,14 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
         paint_box metal1 [lindex $tie 0] $tap_y0 [lindex $tie 1] [expr {$yc + $half}]
         paint_box via1 [lindex $tie 0] $tap_y0 [lindex $tie 1] $tap_y1
     }
-    paint_box via2 [lindex $vinp_tie 0] $tap_y0 [lindex $vinp_tie 1] $tap_y1
+    foreach line $vinp_lines {
+        paint_box via2 [lindex $line 0] $tap_y0 [lindex $line 1] $tap_y1
+    }
 
     # bus and signal straps
+    paint_box metal2 [lindex $signal_vdd_rail 0] $tap_y0 [expr {$nmos_sp_x + $nmos_half - 0.05}] $tap_y1
     paint_box metal2 [expr {$nmos_sn_x - $nmos_half + 0.05}] $tap_y0 [lindex $vinn_line 1] $tap_y1
-    paint_box metal3 [expr {$nmos_sp_x - $nmos_half - 0.1}] $tap_y0 [lindex $vinp_tie 1] $tap_y1
+    paint_box metal2 [expr {$pmos_sp_x - $pmos_half + 0.05}] $tap_y0 [lindex $vinp_tie 1] $tap_y1
     paint_box metal2 [expr {$nmos_sn_x - $nmos_drain}] $drain_y0 [expr {$pmos_sn_x + $pmos_drain}] $drain_y1
     paint_box metal3 [expr {$nmos_sp_x - 0.25}] $drain_y0 [expr {$pmos_sp_x + $pmos_drain + 0.15}] $drain_y1
 
@@ -312,7 +321,7 @@ for {set index 1} {$index <= $taps} {incr index} {
     port_label rn$index metal2 $nmos_n_x [lindex $rn_label($index) 0] [expr {$nmos_n_x + 1}] [lindex $rn_label($index) 1]
 }
 
-port_label vinp metal3 [lindex $vinp_line 0] [lindex $tap_label(1) 0] [lindex $vinp_line 1] [lindex $tap_label(1) 1]
+port_label vinp metal3 [lindex $vinp_tie 0] [lindex $tap_label(1) 0] [lindex $vinp_tie 1] [lindex $tap_label(1) 1]
 port_label vinn metal2 [lindex $vinn_line 0] [lindex $tap_label(1) 0] [lindex $vinn_line 1] [lindex $tap_label(1) 1]
 for {set index 1} {$index <= $taps} {incr index} {
     port_label sp$index metal3 $nmos_sp_x [lindex $drain_label($index) 0] [expr {$nmos_sp_x + 1}] [lindex $drain_label($index) 1]
