@@ -61,10 +61,13 @@ set vinp_well_right [expr {[lindex $vinp_tie 1] + 0.3}]
 # Each bus runs up the array over its own source straps, vinn in Metal2 over
 # the outer source column of the sn PMOS and vinp in Metal3 on both sides of
 # the sp drain strap. All source straps are in Metal2, so that the sp strap in
-# Metal3 has no neighbour in the row above, as the rp strap has none.
+# Metal3 has no neighbour in the row above, as the rp strap has none. The left
+# vinp line sits over the outer source column of the sp NMOS, away from the tap
+# wells, to keep the bus off the taps.
 set vinn_column [expr {$pmos_sn_x + $pmos_nf / 2 * ($pmos_l + $contact_pitch_extra)}]
 set vinn_line [list [expr {$vinn_column - 0.1}] [expr {$vinn_column + 0.4}]]
-set vinp_lines [list $signal_vdd_rail $vinp_tie]
+set vinp_left [expr {$nmos_sp_x - $nmos_half - 0.05}]
+set vinp_lines [list [list $vinp_left [expr {$vinp_left + 0.4}]] $vinp_tie]
 
 set head_outer [expr {$segment_l / 2.0 + 0.345}]   ;# outer edge of the head's Metal2
 set head_inner [expr {$head_outer - 1.0}]
@@ -187,7 +190,7 @@ paint_box metal2 [lindex $vinn_line 0] $bus_bottom [lindex $vinn_line 1] $bus_to
 foreach line $vinp_lines {
     paint_box metal3 [lindex $line 0] $bus_bottom [lindex $line 1] [expr {$vinp_bar + 0.8}]
 }
-paint_box metal3 [lindex $signal_vdd_rail 0] $vinp_bar [lindex $vinp_tie 1] [expr {$vinp_bar + 0.8}]
+paint_box metal3 $vinp_left $vinp_bar [lindex $vinp_tie 1] [expr {$vinp_bar + 0.8}]
 
 # GATE ARRAY
 # Sources face the tap strap below, drains face the comparator straps above.
@@ -281,7 +284,7 @@ for {set tap 1} {$tap <= $taps} {incr tap} {
     }
 
     # bus and signal straps
-    paint_box metal2 [lindex $signal_vdd_rail 0] $tap_y0 [expr {$nmos_sp_x + $nmos_half - 0.05}] $tap_y1
+    paint_box metal2 $vinp_left $tap_y0 [expr {$nmos_sp_x + $nmos_half - 0.05}] $tap_y1
     paint_box metal2 [expr {$nmos_sn_x - $nmos_half + 0.05}] $tap_y0 [lindex $vinn_line 1] $tap_y1
     paint_box metal2 [expr {$pmos_sp_x - $pmos_half + 0.05}] $tap_y0 [lindex $vinp_tie 1] $tap_y1
     paint_box metal2 [expr {$nmos_sn_x - $nmos_drain}] $drain_y0 [expr {$pmos_sn_x + $pmos_drain}] $drain_y1
