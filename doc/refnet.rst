@@ -9,6 +9,14 @@ its own always-on sg13_lv transmission gate. Tap j drives ``rp<j>`` (refp of com
 each gate, the tap capacitance and the comparator input capacitance form the CRC filter that holds
 the references still while the comparators fire.
 
+The input bus reaches the comparators through thirty more gates of the same devices and bias, the
+mirror gates. ``vinp`` drives ``sp<k>`` (signal input vinp of comparator k) and ``vinn`` drives
+``sn<k>``, and the PMOS of each mirror gate sits in an n-well on its bus node, as the reference
+PMOS sits on its tap. All four inputs of a comparator then see the same series impedance and the
+same kick dynamics, so a kick that the compensation leaves moves them alike and cancels in the
+comparison. The mirror gates take the bus's charge sharing out of the thresholds, which without
+them showed as a gain error.
+
 Ports
 -----
 
@@ -20,6 +28,9 @@ top, bot       Ladder ends, driven by the reference buffer.
 t8             Tap 8 (0.70 V), watched by the buffer's start-up aid.
 rp1 ... rp15   Reference input refp of comparators 1 to 15 (``rp<j>`` from tap j).
 rn1 ... rn15   Reference input refn of comparators 1 to 15 (``rn<k>`` from tap 16 - k).
+vinp, vinn     Input bus from the quantizer's input pins.
+sp1 ... sp15   Signal input vinp of comparators 1 to 15 (``sp<k>`` from ``vinp``).
+sn1 ... sn15   Signal input vinn of comparators 1 to 15 (``sn<k>`` from ``vinn``).
 ============== =====================================================================
 
 Devices
@@ -43,14 +54,19 @@ Gate NMOS           sg13_lv_nmos W 10.2 um, L 0.5 um, 30    Gate on ``vdd``, bul
                                                             taps.
 Gate PMOS           sg13_lv_pmos W 20.4 um, L 0.25 um 30    Gate on ``vss``, bulk on its tap. Short,
                     4 fingers                               to keep its capacitance down.
+Mirror NMOS         As the gate NMOS                  30    Gate on ``vdd``, bulk on ``vss``, source
+                                                            on ``vinp`` or ``vinn``.
+Mirror PMOS         As the gate PMOS                  30    Gate on ``vss``, bulk on its bus node.
 =================== ================================= ===== ==========================================
 
 The ladder draws 0.78 mA at typical. Every tap, gate and capacitor is drawn alike. The layout is
 one column of 18 equal rsil stripes with a dummy at each end, the gates form one array in tap
-order, and each tap's two PMOS share one n-well tied to the tap. The MIM plates sit over the
-gates and the ladder. The benches simulate the extracted layout, so the schematic carries no
-estimated wire load. The route from the gate array to each comparator pin (about 150 um, an
-estimated 20 fF) is outside refnet and sits on the top level. The n-well's junction to the
+order, and each tap's two PMOS share one n-well tied to the tap. Each row also holds the mirror
+gates of the two comparators whose reference gates it carries, with one n-well on ``vinn`` and
+one on ``vinp``. The MIM plates sit over the reference gates and the ladder. The benches simulate
+the extracted layout, so the schematic carries no estimated wire load. The route from the gate
+array to each comparator pin, reference or signal (about 150 um, an estimated 20 fF), is outside
+refnet and sits on the top level. The n-well's junction to the
 substrate is not in Magic's extraction rules for this kit, so the roughly 15 fF of well on each tap
 is missing from C1. It adds about 1.5 ps to R1 C1 at tap 8 and is left out.
 
@@ -180,10 +196,16 @@ clock held low, and gave the .ac slow roots within 0.1 ps.
 Results
 -------
 
-Every figure below comes from ``make refnet-gate`` at the commit that carries this file, on
-refnet's extracted layout (capacitance only) with the schematics of the comparator (input and
+Every figure below comes from ``make refnet-gate`` on refnet's extracted layout (capacitance
+only) before the mirror gates were drawn, with the schematics of the comparator (input and
 reference devices 24/0.5 um, compensation devices 19/0.5 um on clkc) and clkbuf, 20 fF of
 estimated route on each comparator pin, and the 5 ohm buffer stand-in.
+
+With the mirror gates drawn and the comparators' signal inputs behind them, both benches were
+rerun at tt only (``signoff sim blocks/refnet.toml refnet_ron refnet_filter --corner tt``, layout
+of the commit that carries this file). R2 came out as in the first table to the ohm, and every tt
+row of the second table within about 1 fF and 0.2 ps (C1 at tap 8 286.5 fF, C2 223.6 fF with the clock
+low, slow root 104.0 ps). The ss_cold and ff_hot rows were not rerun.
 
 Gate on-resistance R2 in ohm against tap voltage, from ``refnet_ron``.
 
@@ -243,8 +265,9 @@ so each tap, its gates, its well and its MIM are translated copies of one anothe
 .. image:: refnet_layout.png
 
 The picture is drawn by ``doc/refnet_layout.py`` (``klayout -zz -r doc/refnet_layout.py`` after
-``make layout``). It shows the cell turned a quarter left, with the ladder at the bottom, and
-leaves out the Metal5 sheet so that the gates show under the MIM plates.
+``make layout``). It shows the cell turned a quarter left, with the ladder at the bottom and the
+signal side with the mirror gates at the top, and leaves out the Metal5 sheet so that the gates
+show under the MIM plates.
 
 - The ladder is one column of 18 rsil stripes of W 4 um and L 13.03 um, turned so that the heads
   sit left and right. Each joint runs in Metal2 from the right head of one segment along the gap
@@ -261,26 +284,49 @@ leaves out the Metal5 sheet so that the gates show under the MIM plates.
 - Sources face the tap strap below the devices and drains face the comparator straps above. The
   refp gates sit outside the refn gates. The refn strap is in Metal2 and the refp strap runs in
   Metal3 directly over it.
+- The signal side of each row lies to the right of the tap's well and repeats the reference side
+  with the same generated cells and the same finger and strap drawing. It holds its own ``vdd``
+  rail, the sp and sn NMOS, the sn PMOS in its ``vinn`` well, a second ``vss`` rail over its
+  substrate tie, and the sp PMOS in its ``vinp`` well. Each well carries its own tie.
+- Row j holds the mirror gates of the comparators whose reference gates it carries, ``sp<j>``
+  beside ``rp<j>`` and ``sn<16-j>`` beside ``rn<16-j>``. The sp strap runs in Metal3 over the sn
+  strap in Metal2, as the refp strap runs over the refn strap.
+- The sources of the mirror gates face their bus straps below the devices, all in Metal2. The
+  ``vinn`` line runs up the array in Metal2 over the outer source column of the sn PMOS, and
+  ``vinp`` runs in Metal3 on both sides of the sp strap (over the signal side's ``vdd`` rail and
+  over the ``vinp`` well tie), joined above the last row. With the bus straps in Metal2, the sp
+  strap, like the refp strap, has no Metal3 neighbour in the row above.
+- The two ``vdd`` rails are joined in Metal3 below the array, and the second ``vss`` rail feeds
+  the Metal5 sheet at both ends as the first does.
 - The MIM bottom plates are one ``vss`` sheet in Metal5 over the whole cell, fed from the ``vss``
-  rail at both ends. The plates of odd taps sit over the ladder and those of even taps over the
-  gates, each centred on its own tap strap. The top plate reaches the strap through a TopMetal1
+  rails at both ends. The plates of odd taps sit over the ladder and those of even taps over the
+  reference gates, each centred on its own tap strap. The top plate reaches the strap through a TopMetal1
   tab and a via stack (Via2 to TopVia1) in a hole in the sheet.
 - Every port is labelled on metal in the top cell. The comparator-side ports are labelled on
-  their straps inside the row (``rp`` on Metal3, ``rn`` on Metal2), and the routes to the
-  comparators are left to the top level. The other taps carry labels ``t1`` to ``t15`` on their
+  their straps inside the row (``rp`` and ``sp`` on Metal3, ``rn`` and ``sn`` on Metal2), and the
+  routes to the comparators are left to the top level. ``vinp`` and ``vinn`` are labelled on
+  their lines in the first row. The other taps carry labels ``t1`` to ``t15`` on their
   straps, which are not ports, so that a bench can probe a tap on a layout that LVS does not
   match, as under a planted fault.
 
-The cell measures 26.7 um by 133.6 um (3562.0 um2 as signoff reports it), against the 3000 um2
-target. Two things hold it there.
+The cell measures 43.48 um by 133.56 um (5807.2 um2, ``refnet.area_um2`` of ``signoff run
+signoff/refnet.toml``), against the 4500 um2 target with the mirror gates, so the target is missed
+by 1307 um2. The reference side takes 26.67 um of the width (3562 um2) and the signal side the
+other 16.81 um. Three things hold the cell there.
 
 - The pitch. A PMOS finger is 5.1 um, its well encloses it by at least 0.31 um, and the wells of
   neighbouring taps must be 1.8 um apart (NW.b1, wells on different nets), which sets 7.52 um.
   The tap strap below the devices and the comparator straps above them need 7.56 um. At 7.6 um
   every well gap is 1.86 um and every Metal2 gap between rows is 0.25 um.
 - The ladder. At the tap pitch the 18 stripes span 17 pitches and one stripe width (133 um),
-  while the 15 rows need 114 um. The ladder column (13.7 um) and the row (12.3 um) sit side by
-  side, so about 250 um2 beside the ladder ends holds nothing.
+  while the 15 rows need 114 um. The ladder column (13.7 um) and the row sit side by side, so the
+  space beside the ladder ends holds nothing.
+- The signal side. Its four devices side by side need 9.76 um, and they cannot share diffusions
+  or wells with one another or with the reference side, because their sources and wells sit on
+  ``vinp`` and ``vinn``. The two bus wells with their ties take 4.62 um each and must be 1.8 um
+  apart (NW.b1), the second ``vss`` rail sits in that gap, and the two NMOS with their ``vdd``
+  rail take 5.77 um. A 4500 um2 cell would leave about 7 um of width for the signal side at this
+  height, less than its four devices need.
 
 The two MIM columns need 25.7 um of width with their tabs, so the plates are not what limits the
 cell. The widths, lengths and finger counts are set at the top of the script and the row adapts to
@@ -300,7 +346,7 @@ DRC (KLayout deck)           no violation           zero
 LVS (netgen)                 match                  match
 R2/R1, tap 8, tt             3.16                   at least 3
 R2/R1, tap 8, every corner   2.10 (ff_hot)          at least 2
-Area                         3562.0 um2             3000 um2 target
+Area                         5807.2 um2             4500 um2 target
 ============================ ====================== ==================
 
 On the extracted netlist, R1 and R2 of tap 8 come out as follows.
@@ -315,8 +361,9 @@ ff_hot  108.3      227.0      2.10
 
 Density and antenna rules were not run. The planted fault ``missing_tap_via`` removes the
 TopVia1 of tap 5, which leaves its MIM top plate floating, and LVS reports it. A second planted
-fault, ``gate_pmos_on_vdd`` in signoff/quantizer.toml, carries every PMOS gate bar over the
-``vss`` rail in Metal4 to the ``vdd`` rail, so that only the NMOS conduct. It moves the kickback
+fault, ``gate_pmos_on_vdd`` in signoff/quantizer.toml, carries the PMOS gate bar of every
+reference gate over the ``vss`` rail in Metal4 to the ``vdd`` rail, so that only their NMOS
+conduct, and leaves the mirror gates as drawn. Before the mirror gates it moved the kickback
 residual at tt from 2.11 to 11.9 mV and the model's from 0.39 to 4.47 mV (doc/model.rst).
 
 Extracted capacitance
@@ -324,28 +371,40 @@ Extracted capacitance
 
 The extraction is capacitance only. Taps 2 to 14 extract alike within 0.05 fF, and the rows at
 the two ends differ as given below. The schematic's estimates left the schematic with the layout
-key.
+key. The figures are from ``signoff run signoff/refnet.toml`` on the layout with the mirror gates.
 
 ================== ============ ============================================================
 Net                Extracted    Schematic estimate and remarks
 ================== ============ ============================================================
-tap (t2 to t14)    29.3 fF      5 fF of tap wire and 15 fF of well. Of the extracted value at
-                                tap 8, 11.4 fF is to ``vss``, 11.4 fF to the two
-                                comparator-side nets of the tap, 1.8 fF to ``vdd``, 3.9 fF to
-                                the neighbouring taps and their comparator-side nets, and
-                                0.9 fF to the rsil bodies.
-t1                 27.5 fF      As the other taps, with no row below it.
-t15                29.2 fF      As the other taps, with no row above it.
+tap (t2 to t14)    30.3 fF      5 fF of tap wire and 15 fF of well. Of the extracted value at
+                                tap 8, 11.0 fF is to ``vss``, 11.4 fF to the two
+                                comparator-side nets of the tap, 2.8 fF to ``vdd``, 3.9 fF to
+                                the neighbouring taps and their comparator-side nets,
+                                0.9 fF to the rsil bodies and 0.3 fF to ``vinp``.
+t1                 28.6 fF      As the other taps, with no row below it.
+t15                30.1 fF      As the other taps, with no row above it.
 rp1 to rp15        8.8 fF       The 20 fF route estimate is wire outside refnet. Of the
                                 extracted value, 5.7 fF is to the tap and 0.5 fF to the tap
                                 above. rp15 (top row) has 8.4 fF.
 rn1 to rn15        8.5 fF       As rp, with 5.7 fF to the tap and 0.9 fF to the tap above.
                                 rn1 (top row) has 7.7 fF.
+sp1 to sp15        9.3 fF       As rp, with 6.2 fF to ``vinp`` and 0.3 fF to ``vinn``.
+                                sp15 (top row) has 9.5 fF.
+sn1 to sn15        8.5 fF       As rn, with 6.8 fF to ``vinn``. sn1 (top row) has 7.7 fF.
+vinp, vinn         195.9 fF,    The bus lines and the mirror gates' source straps. The
+                   166.1 fF     quantizer's 40 fF of bus wire a side is outside refnet.
 ================== ============ ============================================================
 
 Note that Magic's extraction rules for the kit hold no n-well junction capacitance, and the
 device models do not hold it either. The well of each tap (7.1 um by 5.7 um) therefore adds
-nothing to C1 in the extracted netlist, where the schematic had 15 fF.
+nothing to C1 in the extracted netlist, where the schematic had 15 fF. The same holds for the
+thirty bus wells (4.6 um by 5.7 um each), so the bus nodes in the benches lack roughly 10 fF of
+well junction per mirror gate, about 150 fF a side.
+
+Each signal-side net extracts within 0.6 fF of the reference-side net of the same comparator
+(1.1 fF for sp15 against rp15 in the top row), so the four paths of a comparator carry alike
+loads. The tap couples to ``vdd`` by 1 fF more than
+before the mirror gates, through the signal side's ``vdd`` rail beside the tap well.
 
 The 5.7 fF between each comparator-side net and its tap bridges the gate, as the channel does.
 The comparator straps of one row lie 0.25 um from the tap strap of the row above, which gives the

@@ -6,9 +6,11 @@ in IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 95 C). Its full scale is 0.64 Vpp d
 differential references from one rsil ladder. Each comparator reference input is joined to its
 tap by an always-on transmission gate, so the gate's on-resistance, the tap's cap_cmim and the
 comparator's input capacitance form a CRC filter. It low-passes the reference on its way to the
-comparator and sends comparator kickback back to the ladder through a first-order path. A fully
-differential buffer drives the ladder ends from the chip reference, and a synthesised encoder
-registers the thermometer as a 4-bit code.
+comparator and sends comparator kickback back to the ladder through a first-order path. Each
+comparator signal input reaches the input bus through a gate of the same devices and bias (a
+mirror gate), so that all four inputs see alike gates and the kick of the fifteen comparators on
+the bus does not turn into a gain error. A fully differential buffer drives the ladder ends from
+the chip reference, and a synthesised encoder registers the thermometer as a 4-bit code.
 
 ```
                  vrefp_in vrefn_in  ibias
@@ -22,16 +24,17 @@ registers the thermometer as a 4-bit code.
                  +----v---------------v----+        +----------------------+
                  | refnet (drawn):          |--rp-->| comparator 1..15     |
                  | 16 x 25 ohm rsil,        |--rn-->| four-input StrongARM |--q1..q15--> encoder
-                 | 15 x 148.6 fF MIM,       |       | precharged tail,     |             (RTL, routed)
-                 | 30 transmission gates    |       | self-timed stop,     |
-                 +--------------------------+       | compensation on clkc,|
-   vinp, vinn --------------------------------------->| NAND SR latch        |
-                                                     +-----^--------^-------+
+                 | 15 x 148.6 fF MIM,       |--sp-->| precharged tail,     |             (RTL, routed)
+                 | 30 reference gates,      |--sn-->| self-timed stop,     |
+                 | 30 mirror gates          |       | compensation on clkc,|
+                 +------------^-------------+       | NAND SR latch        |
+   vinp, vinn ----------------+                     +-----^--------^-------+
    clk ----> clkbuf: inverter chain ------- clkd ----------+        |
                      replica tail --------- clkc -------------------+
 ```
 
-Comparator k takes refp from tap k and refn from tap 16 - k, so its threshold is (k - 8) x 40 mV.
+Comparator k takes refp from tap k and refn from tap 16 - k, so its threshold is (k - 8) x 40 mV,
+and its signal inputs from the bus through the mirror gates sp_k and sn_k.
 The clock's rising edge starts evaluation, and the encoder captures the thermometer on the
 falling edge. Every comparator input carries a compensation device of the input device's type and
 length, driven by clkc, whose edges the clock buffer times from a replica of the comparator tail

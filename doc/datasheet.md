@@ -106,8 +106,8 @@ refnet).
 
 ## Area
 
-refnet, drawn in Magic and extracted, is 26.67 x 133.56 um, 3562 um2, against a target of
-3000 um2 (`refnet.area_um2` of `signoff run signoff/refnet.toml`). The routed encoder occupies a
+refnet, drawn in Magic and extracted with its thirty mirror gates, is 43.48 x 133.56 um,
+5807 um2, against a target of 4500 um2 (`refnet.area_um2` of `signoff run signoff/refnet.toml`). The routed encoder occupies a
 130 x 130 um die with 3843 um2 of cells (doc/encoder_flow.rst). The buffer, comparators and clock
 buffer are not drawn.
 
