@@ -203,10 +203,10 @@ proc draw_gate {cell x yc nf l drain source} {
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [expr {$x + ($i - $nf / 2.0) * $contact}]
         if {$i % 2 == 0} {
-            set_finger $cx [expr {$yc - $half + 0.3}] [expr {$yc + [lindex $tap_strap 1]}] \
+            paint_finger $cx [expr {$yc - $half + 0.3}] [expr {$yc + [lindex $tap_strap 1]}] \
                 [expr {$yc + [lindex $tap_strap 0]}] $source
         } else {
-            set_finger $cx [expr {$yc + $half - 0.3}] [expr {$yc + [lindex $drain_strap 0]}] \
+            paint_finger $cx [expr {$yc + $half - 0.3}] [expr {$yc + [lindex $drain_strap 0]}] \
                 [expr {$yc + [lindex $drain_strap 1]}] $drain
         }
     }
@@ -214,7 +214,7 @@ proc draw_gate {cell x yc nf l drain source} {
 
 # A finger runs in Metal2 from its contact column to the strap. A Metal3
 # strap is reached through a Via2 across the whole strap.
-proc set_finger {cx from near far layer} {
+proc paint_finger {cx from near far layer} {
     if {$layer eq "metal2"} {
         paint_box metal2 [expr {$cx - 0.1}] [expr {min($from, $far)}] [expr {$cx + 0.1}] [expr {max($from, $far)}]
     } else {
