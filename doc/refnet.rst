@@ -363,8 +363,11 @@ Density and antenna rules were not run. The planted fault ``missing_tap_via`` re
 TopVia1 of tap 5, which leaves its MIM top plate floating, and LVS reports it. A second planted
 fault, ``gate_pmos_on_vdd`` in signoff/quantizer.toml, carries the PMOS gate bar of every
 reference gate over the ``vss`` rail in Metal4 to the ``vdd`` rail, so that only their NMOS
-conduct, and leaves the mirror gates as drawn. Before the mirror gates it moved the kickback
-residual at tt from 2.11 to 11.9 mV and the model's from 0.39 to 4.47 mV (doc/model.rst).
+conduct, and leaves the mirror gates as drawn. With the mirror gates it moves the kickback
+residual at tt from 2.20 to 11.3 mV and the model's from 0.39 to 4.47 mV (``signoff sim
+signoff/quantizer.toml kickback --corner tt`` and ``model``, on a copy of the tree with the patch
+applied). Before the mirror gates the figures were 2.11 to 11.9 mV and 0.39 to 4.47 mV
+(doc/model.rst).
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~

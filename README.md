@@ -59,7 +59,7 @@ the behavioural model in doc/model.rst, and the whole quantizer in the datasheet
 
 The table below is printed by `python3 doc/results_table.py build/signoff/quantizer/spec/values.csv`
 from the `signoff run signoff/quantizer.toml` of `.ci/run` on a clean clone, 2026-12-21, on the
-circuits, RTL and model of this commit. Every transistor figure comes from ngspice on the schematics of refbuf, comparator
+circuits, RTL and model of commit 585a29f, before refnet's mirror gates were drawn. Every transistor figure comes from ngspice on the schematics of refbuf, comparator
 and clkbuf with refnet as its extracted layout (capacitance only), offset_sigma from 30
 fixed-seed mismatch samples, the model rows from the behavioural model characterised in the same
 run, logic_bench from Icarus and the flow rows from the routed encoder. The verdict is SIGNOFF
@@ -111,6 +111,17 @@ its gate ratio rows (R2 at least three times R1 at tt and twice at every corner,
 tt and 2.10 at ff_hot on the extracted netlist. The planted missing via between a tap and its MIM
 plate is caught by LVS.
 
+With the mirror gates drawn, only the kickback and model benches have been rerun, at tt, each with
+`signoff sim signoff/quantizer.toml BENCH --corner tt` on the commit that carries this paragraph.
+On the schematics with extracted refnet the kickback bench gave a residual of 2.20 mV (comparator
+13), cm_difference 2.19 mV, cm_difference_integration 7.97 mV, ref_span 320.2 mV and ref_cm
+699.6 mV, against 2.11, 2.36, 10.73, 320.2 and 699.6 mV in the table. The model bench gave
+model_residual 0.39 mV, model_agreement 12.8% and sndr 25.33 dB. With gate_pmos_on_vdd applied to
+a copy of the tree, the kickback residual at tt rose to 11.3 mV and the model's to 4.47 mV, so both
+of its rows still catch it. Every other row and corner is still the table's, from before the
+mirror gates. The common-mode difference rows are still read against the input bus, not at the
+comparators' signal pins behind the mirror gates.
+
 ## Tools
 
 The project needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3.11 with the packages in
@@ -143,10 +154,12 @@ build/venv and calls `make check`.
 
 ## Area
 
-refnet, drawn and extracted, is 26.67 x 133.56 um, 3562 um2 (`refnet.area_um2` of
-`signoff run signoff/refnet.toml`), against a target of 3000 um2. Its row pitch is set by the PMOS
-finger and the spacing between the taps' wells, and its length by the eighteen ladder stripes
-(doc/refnet.rst).
+refnet, drawn and extracted with its thirty mirror gates, is 43.48 x 133.56 um, 5807 um2
+(`refnet.area_um2` of `signoff run signoff/refnet.toml`), against a target of 4500 um2, which it
+misses by 29%. Its row pitch is set by the PMOS finger and the spacing between the taps' wells,
+and its length by the eighteen ladder stripes. The reference side takes 26.67 um of the width and
+the signal side 16.81 um, because its four devices sit side by side and the wells of `vinp` and
+`vinn` must be 1.8 um apart (doc/refnet.rst).
 
 ![refnet layout](doc/refnet_layout.png)
 
