@@ -66,9 +66,9 @@ gates of the two comparators whose reference gates it carries, with one n-well o
 one on ``vinp``. The MIM plates sit over the reference gates and the ladder. The benches simulate
 the extracted layout, so the schematic carries no estimated wire load. The route from the gate
 array to each comparator pin, reference or signal (about 150 um, an estimated 20 fF), is outside
-refnet and sits on the top level. The n-well's junction to the
-substrate is not in Magic's extraction rules for this kit, so the roughly 15 fF of well on each tap
-is missing from C1. It adds about 1.5 ps to R1 C1 at tap 8 and is left out.
+refnet and sits on the top level. The n-well's junction to the substrate is not in Magic's
+extraction rules for this kit, so the roughly 15 fF of well on each tap is missing from C1. It
+adds about 1.5 ps to R1 C1 at tap 8 and is left out.
 
 Filter
 ------
@@ -204,8 +204,8 @@ estimated route on each comparator pin, and the 5 ohm buffer stand-in.
 With the mirror gates drawn and the comparators' signal inputs behind them, both benches were
 rerun at tt only (``signoff sim blocks/refnet.toml refnet_ron refnet_filter --corner tt``, layout
 of the commit that carries this file). R2 came out as in the first table to the ohm, and every tt
-row of the second table within about 1 fF and 0.2 ps (C1 at tap 8 286.5 fF, C2 223.6 fF with the clock
-low, slow root 104.0 ps). The ss_cold and ff_hot rows were not rerun.
+row of the second table within about 1 fF and 0.2 ps (C1 at tap 8 286.5 fF, C2 223.6 fF with the
+clock low, slow root 104.0 ps). The ss_cold and ff_hot rows were not rerun.
 
 Gate on-resistance R2 in ohm against tap voltage, from ``refnet_ron``.
 
@@ -293,21 +293,22 @@ show under the MIM plates.
   strap in Metal2, as the refp strap runs over the refn strap.
 - The sources of the mirror gates face their bus straps below the devices, all in Metal2. The
   ``vinn`` line runs up the array in Metal2 over the outer source column of the sn PMOS, and
-  ``vinp`` runs in Metal3 on both sides of the sp strap (over the signal side's ``vdd`` rail and
-  over the ``vinp`` well tie), joined above the last row. With the bus straps in Metal2, the sp
-  strap, like the refp strap, has no Metal3 neighbour in the row above.
+  ``vinp`` runs in Metal3 on both sides of the sp strap (over the outer source column of the sp
+  NMOS and over the ``vinp`` well tie), joined above the last row. The left line keeps 1 um from
+  the tap wells, which leaves 0.3 fF between the bus and each tap. With the bus straps in Metal2,
+  the sp strap, like the refp strap, has no Metal3 neighbour in the row above.
 - The two ``vdd`` rails are joined in Metal3 below the array, and the second ``vss`` rail feeds
   the Metal5 sheet at both ends as the first does.
 - The MIM bottom plates are one ``vss`` sheet in Metal5 over the whole cell, fed from the ``vss``
   rails at both ends. The plates of odd taps sit over the ladder and those of even taps over the
-  reference gates, each centred on its own tap strap. The top plate reaches the strap through a TopMetal1
-  tab and a via stack (Via2 to TopVia1) in a hole in the sheet.
+  reference gates, each centred on its own tap strap. The top plate reaches the strap through a
+  TopMetal1 tab and a via stack (Via2 to TopVia1) in a hole in the sheet.
 - Every port is labelled on metal in the top cell. The comparator-side ports are labelled on
   their straps inside the row (``rp`` and ``sp`` on Metal3, ``rn`` and ``sn`` on Metal2), and the
   routes to the comparators are left to the top level. ``vinp`` and ``vinn`` are labelled on
-  their lines in the first row. The other taps carry labels ``t1`` to ``t15`` on their
-  straps, which are not ports, so that a bench can probe a tap on a layout that LVS does not
-  match, as under a planted fault.
+  their lines in the first row. The other taps carry labels ``t1`` to ``t15`` on their straps,
+  which are not ports, so that a bench can probe a tap on a layout that LVS does not match, as
+  under a planted fault.
 
 The cell measures 43.48 um by 133.56 um (5807.2 um2, ``refnet.area_um2`` of ``signoff run
 signoff/refnet.toml``), against the 4500 um2 target with the mirror gates, so the target is missed

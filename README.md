@@ -59,7 +59,8 @@ the behavioural model in doc/model.rst, and the whole quantizer in the datasheet
 
 The table below is printed by `python3 doc/results_table.py build/signoff/quantizer/spec/values.csv`
 from the `signoff run signoff/quantizer.toml` of `.ci/run` on a clean clone, 2026-12-21, on the
-circuits, RTL and model of commit 585a29f, before refnet's mirror gates were drawn. Every transistor figure comes from ngspice on the schematics of refbuf, comparator
+circuits, RTL and model of commit 585a29f, before refnet's mirror gates were drawn. Every
+transistor figure comes from ngspice on the schematics of refbuf, comparator
 and clkbuf with refnet as its extracted layout (capacitance only), offset_sigma from 30
 fixed-seed mismatch samples, the model rows from the behavioural model characterised in the same
 run, logic_bench from Icarus and the flow rows from the routed encoder. The verdict is SIGNOFF
