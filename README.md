@@ -99,10 +99,11 @@ each comparator 0.57 mW (block testbenches, doc/refbuf.rst and doc/comparator.rs
 | sndr (stretch) | >= 24 | dB | 25.33 |  |  | model | model, from block runs with extracted refnet |
 
 The stretch row kickback_vs_mim comes from the kick_compare bench, which runs the kickback bench on
-refnet and on a schematic ladder whose fifteen 357 fF MIMs take refnet's drawn area, with the pins
-wired straight to the taps (cells/refnet_mim.spice). At tt the residual was 2.11 mV on refnet and
-1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5. The project rows comparator_trip_tt, kickback_residual_tt and
-model_residual hold at typical what their specification rows cannot yet hold at every corner, and
+refnet and on a schematic ladder whose fifteen 357 fF MIMs take refnet's drawn area less its mirror
+gates, with the reference pins wired straight to the taps and the same thirty mirror gates as
+schematic devices (cells/refnet_mim.spice). In the table's run, before the mirror gates, the
+residual at tt was 2.11 mV on refnet and 1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5.
+The project rows comparator_trip_tt, kickback_residual_tt and model_residual hold at typical what their specification rows cannot yet hold at every corner, and
 they carry the planted circuit faults. All four faults of signoff/quantizer.toml were caught in
 the same run (bubble_neighbour by logic_bench, gate_pmos_on_vdd by kickback_residual_tt and by
 model_residual, input_minimum_length by comparator_trip_tt).
@@ -112,14 +113,17 @@ its gate ratio rows (R2 at least three times R1 at tt and twice at every corner,
 tt and 2.10 at ff_hot on the extracted netlist. The planted missing via between a tap and its MIM
 plate is caught by LVS.
 
-With the mirror gates drawn, only the kickback and model benches have been rerun, at tt, each with
-`signoff sim signoff/quantizer.toml BENCH --corner tt` on the commit that carries this paragraph.
+With the mirror gates drawn, only the kickback, model, kick_compare and stability benches have
+been rerun, at tt, each with `signoff sim signoff/quantizer.toml BENCH --corner tt` on the commit
+that carries this paragraph.
 On the schematics with extracted refnet the kickback bench gave a residual of 2.20 mV (comparator
 13), cm_difference 2.19 mV, cm_difference_integration 7.97 mV, ref_span 320.2 mV and ref_cm
 699.6 mV, against 2.11, 2.36, 10.73, 320.2 and 699.6 mV in the table. The model bench gave
-model_residual 0.39 mV, model_agreement 12.8% and sndr 25.33 dB. With gate_pmos_on_vdd applied to
-a copy of the tree, the kickback residual at tt rose to 11.3 mV and the model's to 4.47 mV, so both
-of its rows still catch it. Every other row and corner is still the table's, from before the
+model_residual 0.39 mV, model_agreement 12.8% and sndr 25.33 dB. The kick_compare bench gave
+2.20 mV on refnet and 1.26 mV on the MIM ladder, a ratio of 1.75, and the stability bench pm_diff
+72.46 and pm_cm 59.11 degrees, as in the table. With gate_pmos_on_vdd applied to a copy of the
+tree, the kickback residual at tt rose to 11.3 mV and the model's to 4.47 mV, so both of its rows
+still catch it. Every other row and corner is still the table's, from before the
 mirror gates. The common-mode difference rows are still read against the input bus, not at the
 comparators' signal pins behind the mirror gates.
 
