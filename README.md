@@ -103,8 +103,9 @@ refnet and on a schematic ladder whose fifteen 357 fF MIMs take refnet's drawn a
 gates, with the reference pins wired straight to the taps and the same thirty mirror gates as
 schematic devices (cells/refnet_mim.spice). In the table's run, before the mirror gates, the
 residual at tt was 2.11 mV on refnet and 1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5.
-The project rows comparator_trip_tt, kickback_residual_tt and model_residual hold at typical what their specification rows cannot yet hold at every corner, and
-they carry the planted circuit faults. All four faults of signoff/quantizer.toml were caught in
+The project rows comparator_trip_tt, kickback_residual_tt and model_residual hold at typical what
+their specification rows cannot yet hold at every corner, and they carry the planted circuit
+faults. All four faults of signoff/quantizer.toml were caught in
 the same run (bubble_neighbour by logic_bench, gate_pmos_on_vdd by kickback_residual_tt and by
 model_residual, input_minimum_length by comparator_trip_tt).
 
