@@ -6,9 +6,11 @@ in IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 95 C). Its full scale is 0.64 Vpp d
 differential references from one rsil ladder. Each comparator reference input is joined to its
 tap by an always-on transmission gate, so the gate's on-resistance, the tap's cap_cmim and the
 comparator's input capacitance form a CRC filter. It low-passes the reference on its way to the
-comparator and sends comparator kickback back to the ladder through a first-order path. A fully
-differential buffer drives the ladder ends from the chip reference, and a synthesised encoder
-registers the thermometer as a 4-bit code.
+comparator and sends comparator kickback back to the ladder through a first-order path. Each
+comparator signal input reaches the input bus through a gate of the same devices and bias (a
+mirror gate), so that all four inputs see alike gates and the kick of the fifteen comparators on
+the bus does not turn into a gain error. A fully differential buffer drives the ladder ends from
+the chip reference, and a synthesised encoder registers the thermometer as a 4-bit code.
 
 ```
                  vrefp_in vrefn_in  ibias
@@ -22,16 +24,17 @@ registers the thermometer as a 4-bit code.
                  +----v---------------v----+        +----------------------+
                  | refnet (drawn):          |--rp-->| comparator 1..15     |
                  | 16 x 25 ohm rsil,        |--rn-->| four-input StrongARM |--q1..q15--> encoder
-                 | 15 x 148.6 fF MIM,       |       | precharged tail,     |             (RTL, routed)
-                 | 30 transmission gates    |       | self-timed stop,     |
-                 +--------------------------+       | compensation on clkc,|
-   vinp, vinn --------------------------------------->| NAND SR latch        |
-                                                     +-----^--------^-------+
+                 | 15 x 148.6 fF MIM,       |--sp-->| precharged tail,     |             (RTL, routed)
+                 | 30 reference gates,      |--sn-->| self-timed stop,     |
+                 | 30 mirror gates          |       | compensation on clkc,|
+                 +------------^-------------+       | NAND SR latch        |
+   vinp, vinn ----------------+                     +-----^--------^-------+
    clk ----> clkbuf: inverter chain ------- clkd ----------+        |
                      replica tail --------- clkc -------------------+
 ```
 
-Comparator k takes refp from tap k and refn from tap 16 - k, so its threshold is (k - 8) x 40 mV.
+Comparator k takes refp from tap k and refn from tap 16 - k, so its threshold is (k - 8) x 40 mV,
+and its signal inputs from the bus through the mirror gates sp_k and sn_k.
 The clock's rising edge starts evaluation, and the encoder captures the thermometer on the
 falling edge. Every comparator input carries a compensation device of the input device's type and
 length, driven by clkc, whose edges the clock buffer times from a replica of the comparator tail
@@ -56,7 +59,8 @@ the behavioural model in doc/model.rst, and the whole quantizer in the datasheet
 
 The table below is printed by `python3 doc/results_table.py build/signoff/quantizer/spec/values.csv`
 from the `signoff run signoff/quantizer.toml` of `.ci/run` on a clean clone, 2026-12-21, on the
-circuits, RTL and model of this commit. Every transistor figure comes from ngspice on the schematics of refbuf, comparator
+circuits, RTL and model of commit 585a29f, before refnet's mirror gates were drawn. Every
+transistor figure comes from ngspice on the schematics of refbuf, comparator
 and clkbuf with refnet as its extracted layout (capacitance only), offset_sigma from 30
 fixed-seed mismatch samples, the model rows from the behavioural model characterised in the same
 run, logic_bench from Icarus and the flow rows from the routed encoder. The verdict is SIGNOFF
@@ -95,11 +99,13 @@ each comparator 0.57 mW (block testbenches, doc/refbuf.rst and doc/comparator.rs
 | sndr (stretch) | >= 24 | dB | 25.33 |  |  | model | model, from block runs with extracted refnet |
 
 The stretch row kickback_vs_mim comes from the kick_compare bench, which runs the kickback bench on
-refnet and on a schematic ladder whose fifteen 357 fF MIMs take refnet's drawn area, with the pins
-wired straight to the taps (cells/refnet_mim.spice). At tt the residual was 2.11 mV on refnet and
-1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5. The project rows comparator_trip_tt, kickback_residual_tt and
-model_residual hold at typical what their specification rows cannot yet hold at every corner, and
-they carry the planted circuit faults. All four faults of signoff/quantizer.toml were caught in
+refnet and on a schematic ladder whose fifteen 357 fF MIMs take refnet's drawn area less its mirror
+gates, with the reference pins wired straight to the taps and the same thirty mirror gates as
+schematic devices (cells/refnet_mim.spice). In the table's run, before the mirror gates, the
+residual at tt was 2.11 mV on refnet and 1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5.
+The project rows comparator_trip_tt, kickback_residual_tt and model_residual hold at typical what
+their specification rows cannot yet hold at every corner, and they carry the planted circuit
+faults. All four faults of signoff/quantizer.toml were caught in
 the same run (bubble_neighbour by logic_bench, gate_pmos_on_vdd by kickback_residual_tt and by
 model_residual, input_minimum_length by comparator_trip_tt).
 
@@ -107,6 +113,20 @@ signoff/refnet.toml, the drawn reference network on its own, passes: DRC clean, 
 its gate ratio rows (R2 at least three times R1 at tt and twice at every corner, tap 8) at 3.16 at
 tt and 2.10 at ff_hot on the extracted netlist. The planted missing via between a tap and its MIM
 plate is caught by LVS.
+
+With the mirror gates drawn, only the kickback, model, kick_compare and stability benches have
+been rerun, at tt, each with `signoff sim signoff/quantizer.toml BENCH --corner tt` on the commit
+that carries this paragraph.
+On the schematics with extracted refnet the kickback bench gave a residual of 2.20 mV (comparator
+13), cm_difference 2.19 mV, cm_difference_integration 7.97 mV, ref_span 320.2 mV and ref_cm
+699.6 mV, against 2.11, 2.36, 10.73, 320.2 and 699.6 mV in the table. The model bench gave
+model_residual 0.39 mV, model_agreement 12.8% and sndr 25.33 dB. The kick_compare bench gave
+2.20 mV on refnet and 1.26 mV on the MIM ladder, a ratio of 1.75, and the stability bench pm_diff
+72.46 and pm_cm 59.11 degrees, as in the table. With gate_pmos_on_vdd applied to a copy of the
+tree, the kickback residual at tt rose to 11.3 mV and the model's to 4.47 mV, so both of its rows
+still catch it. Every other row and corner is still the table's, from before the
+mirror gates. The common-mode difference rows are still read against the input bus, not at the
+comparators' signal pins behind the mirror gates.
 
 ## Tools
 
@@ -140,10 +160,12 @@ build/venv and calls `make check`.
 
 ## Area
 
-refnet, drawn and extracted, is 26.67 x 133.56 um, 3562 um2 (`refnet.area_um2` of
-`signoff run signoff/refnet.toml`), against a target of 3000 um2. Its row pitch is set by the PMOS
-finger and the spacing between the taps' wells, and its length by the eighteen ladder stripes
-(doc/refnet.rst).
+refnet, drawn and extracted with its thirty mirror gates, is 43.48 x 133.56 um, 5807 um2
+(`refnet.area_um2` of `signoff run signoff/refnet.toml`), against a target of 4500 um2, which it
+misses by 29%. Its row pitch is set by the PMOS finger and the spacing between the taps' wells,
+and its length by the eighteen ladder stripes. The reference side takes 26.67 um of the width and
+the signal side 16.81 um, because its four devices sit side by side and the wells of `vinp` and
+`vinn` must be 1.8 um apart (doc/refnet.rst).
 
 ![refnet layout](doc/refnet_layout.png)
 
