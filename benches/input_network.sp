@@ -47,7 +47,6 @@ xload15 qb15 q15 vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 let supply = @vdd[dc]
-let pi = 3.14159265
 let f = 484.375e6
 
 * AT THE SINE'S FREQUENCY, CLOCK LOW THEN HIGH
@@ -61,27 +60,22 @@ foreach level low high
   end
   ac lin 1 484.375meg 484.375meg
   let bus = v(vinp) - v(vinn)
-  let z = bus / i(vpinp)
-  let y = 1 / z
-  let r_kohm = 1e-3 / real(y[0])
-  let c_ff = 1e15 * imag(y[0]) / (2 * pi * f)
-  let bus_over_source = abs(bus[0])
-  let gate1 = abs(v(xdut.sp1)[0] - v(xdut.sn1)[0]) / bus_over_source
-  let gate8 = abs(v(xdut.sp8)[0] - v(xdut.sn8)[0]) / bus_over_source
-  let gate15 = abs(v(xdut.sp15)[0] - v(xdut.sn15)[0]) / bus_over_source
-  echo clock $level
-  print bus_over_source gate1 gate8 gate15 r_kohm c_ff
-  if gate1 < gate_gain
-    let gate_gain = gate1
+  * differential admittance at the pins, as parallel R and C
+  let y = i(vpinp) / bus
+  let bus_gain_$level = abs(bus[0])
+  let r_diff_kohm_$level = 1e-3 / real(y[0])
+  let c_diff_ff_$level = 1e15 * imag(y[0]) / (2 * 3.14159265 * f)
+  let gate1_$level = abs(v(xdut.sp1)[0] - v(xdut.sn1)[0]) / abs(bus[0])
+  let gate8_$level = abs(v(xdut.sp8)[0] - v(xdut.sn8)[0]) / abs(bus[0])
+  let gate15_$level = abs(v(xdut.sp15)[0] - v(xdut.sn15)[0]) / abs(bus[0])
+  print bus_gain_$level gate1_$level gate8_$level gate15_$level r_diff_kohm_$level c_diff_ff_$level
+  foreach gate gate1_$level gate8_$level gate15_$level
+    if $gate < gate_gain
+      let gate_gain = $gate
+    end
   end
-  if gate8 < gate_gain
-    let gate_gain = gate8
-  end
-  if gate15 < gate_gain
-    let gate_gain = gate15
-  end
-  if bus_over_source < bus_gain
-    let bus_gain = bus_over_source
+  if bus_gain_$level < bus_gain
+    let bus_gain = bus_gain_$level
   end
 end
 
