@@ -52,30 +52,47 @@ let f = 484.375e6
 * AT THE SINE'S FREQUENCY, CLOCK LOW THEN HIGH
 * The comparators' input capacitance differs between reset and evaluation, so the worse of
 * the two clock levels is kept.
-let gate_gain = 10
-let bus_gain = 10
-foreach level low high
-  if $level = high
-    alter vclk dc = $&supply
-  end
-  ac lin 1 484.375meg 484.375meg
-  let bus = v(vinp) - v(vinn)
-  * differential admittance at the pins, as parallel R and C
-  let y = i(vpinp) / bus
-  let bus_gain_$level = abs(bus[0])
-  let r_diff_kohm_$level = 1e-3 / real(y[0])
-  let c_diff_ff_$level = 1e15 * imag(y[0]) / (2 * 3.14159265 * f)
-  let gate1_$level = abs(v(xdut.sp1)[0] - v(xdut.sn1)[0]) / abs(bus[0])
-  let gate8_$level = abs(v(xdut.sp8)[0] - v(xdut.sn8)[0]) / abs(bus[0])
-  let gate15_$level = abs(v(xdut.sp15)[0] - v(xdut.sn15)[0]) / abs(bus[0])
-  print bus_gain_$level gate1_$level gate8_$level gate15_$level r_diff_kohm_$level c_diff_ff_$level
-  foreach gate gate1_$level gate8_$level gate15_$level
-    if $gate < gate_gain
-      let gate_gain = $gate
-    end
-  end
-  if bus_gain_$level < bus_gain
-    let bus_gain = bus_gain_$level
+* differential admittance at the pins, as parallel R and C
+ac lin 1 484.375meg 484.375meg
+let bus = v(vinp) - v(vinn)
+let y = i(vpinp) / bus
+let bus_gain_low = abs(bus)
+let r_diff_kohm_low = 1e-3 / real(y)
+let c_diff_ff_low = 1e15 * imag(y) / (2 * 3.14159265 * f)
+let gate1_low = abs(v(xdut.sp1) - v(xdut.sn1)) / abs(bus)
+let gate8_low = abs(v(xdut.sp8) - v(xdut.sn8)) / abs(bus)
+let gate15_low = abs(v(xdut.sp15) - v(xdut.sn15)) / abs(bus)
+print bus_gain_low gate1_low gate8_low gate15_low r_diff_kohm_low c_diff_ff_low
+set bus_gain_low = $&bus_gain_low
+set gate1_low = $&gate1_low
+set gate8_low = $&gate8_low
+set gate15_low = $&gate15_low
+
+alter vclk dc = $&supply
+ac lin 1 484.375meg 484.375meg
+let bus = v(vinp) - v(vinn)
+let y = i(vpinp) / bus
+let bus_gain_high = abs(bus)
+let r_diff_kohm_high = 1e-3 / real(y)
+let c_diff_ff_high = 1e15 * imag(y) / (2 * 3.14159265 * f)
+let gate1_high = abs(v(xdut.sp1) - v(xdut.sn1)) / abs(bus)
+let gate8_high = abs(v(xdut.sp8) - v(xdut.sn8)) / abs(bus)
+let gate15_high = abs(v(xdut.sp15) - v(xdut.sn15)) / abs(bus)
+print bus_gain_high gate1_high gate8_high gate15_high r_diff_kohm_high c_diff_ff_high
+set bus_gain_high = $&bus_gain_high
+set gate1_high = $&gate1_high
+set gate8_high = $&gate8_high
+set gate15_high = $&gate15_high
+
+* Each ac run opens a plot of its own, so the worst is taken from variables.
+let bus_gain = $bus_gain_low
+if $bus_gain_high < bus_gain
+  let bus_gain = $bus_gain_high
+end
+let gate_gain = $gate1_low
+foreach gate $gate8_low $gate15_low $gate1_high $gate8_high $gate15_high
+  if $gate < gate_gain
+    let gate_gain = $gate
   end
 end
 

@@ -4,8 +4,9 @@ near-Nyquist sine, 31 cycles in 64 samples
 
 * 31/64 GHz, coherent with the 1 GHz clock. The mirror gates and the fifteen
 * comparators load the bus, so the 50 ohm source is set above full scale for a
-* fitted 0.33 V differential peak on the bus at tt.
-.param source_peak=0.433
+* fitted 0.33 V differential peak on the bus at tt (input_network bench: bus at 0.777 of the
+* open-circuit source at 484 MHz).
+.param source_peak=0.43
 vinp inp_src 0 sin(0.70 {source_peak / 2} 484.375meg 0 0 5.6)
 vinn inn_src 0 sin(0.70 {-source_peak / 2} 484.375meg 0 0 5.6)
 

@@ -56,41 +56,52 @@ lag of clkc behind clkd ranges from 64 to 169 ps over the crossings, and on the 
 at tt a change of 15 ps in that lag moves comparator 1's trip by tens of mV. These misses are listed in signoff/pending under
 ``comparator_crossings`` and are the comparator's open work.
 
-Input bus
----------
+Input network
+-------------
 
-The signal inputs carry the fifteen comparators with nothing in series, behind the 50 ohm
-source and 100 fF of wire. An .ac of the bus at ss_cold with the whole converter, the clock held
-low and then held high
-(``signoff sim blocks/converter.toml input_bus --corner ss_cold``):
+The signal inputs reach each comparator through its two mirror gates in refnet, behind the
+50 ohm source and 100 fF of wire of the testbench. An .ac of the whole converter at 484 MHz, with
+the clock held low and then held high, gives the bus against the open-circuit source, the
+comparators' signal pins against the bus, and the differential admittance at the quantizer's pins
+as a parallel R and C (``signoff sim signoff/quantizer.toml input_network --corner tt``, then
+ss_cold and ff_hot; extracted refnet):
 
-============ ================= =========== ===================
-Clock        Gain at 484 MHz   -3 dB       Single-pole tau
-============ ================= =========== ===================
-held low     0.943             1373 MHz    116 ps
-held high    0.934             1278 MHz    125 ps
-============ ================= =========== ===================
+======== ===== ========== ========== ============== ============== =================
+Corner   Clock Bus/source Pins/bus   R diff (kohm)  C diff (fF)    Source for 0.33 V
+======== ===== ========== ========== ============== ============== =================
+tt       low   0.777      0.977      0.91           2108           0.425 V
+tt       high  0.783      0.974      0.94           2039
+ss_cold  low   0.790      0.944      0.69           1743           0.422 V
+ss_cold  high  0.781      0.937      0.64           1771
+ff_hot   low   0.780      0.988      1.18           2224           0.423 V
+ff_hot   high  0.806      0.985      1.30           1965
+======== ===== ========== ========== ============== ============== =================
 
-Both time constants are under the 150 ps budget for the bus.
+The pins/bus figure is the worst of comparators 1, 8 and 15, which agree within 0.001. It is
+the project's input_gate_gain row (at least 0.9). The last column is the open-circuit peak that
+a 50 ohm driver per side needs for a 0.33 V differential peak on the bus, the worse of the two
+clock levels. The n-wells of the thirty mirror PMOS sit on the bus and are not extracted (about
+10 fF each, 150 fF per bus node), so the bus/source figure is somewhat optimistic.
 
 Thresholds against the input common mode
 ----------------------------------------
 
-The outer thresholds were found by successive approximation on the whole converter, with a
-static input held for eight clock periods at each step and the word read at the capture
-instant, and the input common mode moved 5 mV each way from 0.70 V
-(``signoff sim blocks/converter.toml threshold_cm --corner tt --at target=-0.28,0.28 --at shift=-0.005,0,0.005``).
+The outer thresholds were found by successive approximation on the whole converter with the
+mirror gates, with a static input held for eight clock periods at each step and the eighth
+decision read 60 ps before the ninth rising edge of clkd, and the input common mode moved 5 mV
+each way from 0.70 V
+(``signoff sim blocks/converter.toml threshold_cm --corner tt --at target=-0.28,0.28 --at shift=-0.005,0.005``).
 
 ============ ================= ==================
 Common mode  Comparator 1 mV   Comparator 15 mV
 ============ ================= ==================
-0.695 V      -304.4            305.1
-0.700 V      -298.9            299.4
-0.705 V      -293.4            293.9
+0.695 V      -287.6            288.1
+0.705 V      -274.6            275.4
 ============ ================= ==================
 
-Both thresholds move toward mid-scale as the input common mode rises, by 1.10 mV per mV at
-comparator 1 and 1.13 mV per mV at comparator 15. With 3.2 mV of the threshold budget given to
-the common-mode difference between the pairs, that difference may be 3.2 / 1.1 = 2.9 mV, which
-is the limit of the project's cm_difference rows. With a static input both outer thresholds sit
-about 19 mV outside their ideal values, which the ramp reads as -14 mV and +26 mV at tt.
+Both thresholds move toward mid-scale as the input common mode rises, by 1.30 mV per mV at
+comparator 1 and 1.28 mV per mV at comparator 15. The threshold budget gives the common-mode
+difference between the pairs 1.5 mV, so that difference may be 1.5 / 1.30 = 1.15 mV, which is
+the limit of the project's cm_difference rows. Interpolated to 0.70 V, the static thresholds sit
+1.1 mV (comparator 1) and 1.7 mV (comparator 15) outside their ideal values. Without the mirror
+gates the same testbench found them about 19 mV outside, at 1.10 and 1.13 mV per mV.
