@@ -6,24 +6,14 @@ module encoder (
     output logic [3:0]  code
 );
 
-  logic [14:0] captured;
-  logic [14:0] corrected;
+  // The odd bits are held inverted, because the code's edge terms take them inverted and an
+  // inverter on that path misses the slow corner.
+  localparam logic [14:0] ODD_BITS = 15'h2aaa;
 
-  // CAPTURE
-  // The comparators evaluate while clk is high, so their word is taken on the falling edge.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) captured <= '0;
-    else        captured <= therm;
-  end
+  logic [14:0] word;  // corrected word, odd bits inverted, no reset
 
-  // BUBBLE CORRECTION
-  // Three-input majority on each bit, with ones below the bottom and zeros above the top.
-  // It has a register stage of its own, since the kit's slow corner cannot take the
-  // correction and the encoding within one period.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) corrected <= '0;
-    else        corrected <= majority(captured);
-  end
+  // BUBBLE CORRECTION AND WORD REGISTER
+  always_ff @(posedge clk) word <= majority(therm) ^ ODD_BITS;
 
   function automatic logic [14:0] majority(input logic [14:0] word);
     logic [14:0] voted;
@@ -37,11 +27,9 @@ module encoder (
   endfunction
 
   // ENCODE
-  // On a thermometer word each code bit is an OR of edge terms, two gate levels
-  // deep, where a count of ones would need an adder tree within the period.
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) code <= '0;
-    else        code <= binary(corrected);
+    else        code <= binary(word ^ ODD_BITS);
   end
 
   function automatic logic [3:0] binary(input logic [14:0] word);

@@ -2,7 +2,7 @@
 
 module encoder_tb;
 
-  localparam int LATENCY = 2;  // registers after the capture register
+  localparam int LATENCY = 2;  // clock periods from a word on therm to its code
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -69,18 +69,19 @@ module encoder_tb;
     else if (reported == 41) $display("further failures are counted but not printed");
   endtask
 
-  task automatic expect_reset_code(input string instant);
+  task automatic expect_reset_code(input string instant, input logic [3:0] want = 4'd0);
     reset_checks++;
     if ($isunknown(code)) begin
       unknowns++;
-      report($sformatf("code %b in reset, %s", code, instant));
-    end else if (code !== 4'd0) begin
+      report($sformatf("code %b %s", code, instant));
+    end else if (code !== want) begin
       mismatches++;
-      report($sformatf("code %0d in reset, %s", code, instant));
+      report($sformatf("code %0d %s, expected %0d", code, instant, want));
     end
   endtask
 
-  // One word enters on each clock and its code is compared LATENCY falling edges later.
+  // One word enters in each clock period, like a comparator decision, and is taken on the
+  // next rising edge. Its code is compared LATENCY periods after it enters.
   task automatic run_words(input string set_name);
     int want;
     for (int j = 0; j < words.size() + LATENCY; j++) begin
@@ -131,30 +132,36 @@ module encoder_tb;
       #0.15 expect_reset_code("random input, clock low");
     end
 
-    // Release in the low phase, so the rising edge passes before the first capture.
+    // The word register has no reset. The comparators hold a rail at every edge, so it takes
+    // a defined word before the release, and the code register takes that word first.
+    @(posedge clk);
+    #0.1 therm = thermometer(9);
+    @(posedge clk);
+    @(negedge clk);
+    #0.25;
+
+    // Release in the low phase, so the rising edge follows it.
     rst_n = 1'b1;
     #0.05 expect_reset_code("at release");
-    @(posedge clk);
     #0.1 therm = $random(seed);
-    #0.3 expect_reset_code("after release, before the first capture");
+    #0.05 expect_reset_code("after release, before the first capture");
 
-    // The second register takes the count of the cleared first one.
-    @(negedge clk);
-    #0.25 expect_reset_code("first capture after release");
+    @(posedge clk);
+    #0.25 expect_reset_code("first capture after release, word taken in reset", 4'd9);
   endtask
 
-  // A pulse that holds no falling edge shows that both registers clear without
-  // the clock, so the code stays 0 through the next capture.
+  // A pulse that holds no clock edge shows that the code register clears without the clock.
+  // The word register keeps its word, so the next capture gives that word's code again.
   task automatic reset_while_running();
     words.push_back(thermometer(15));
     expected.push_back(15);
     run_words("before reset");
-    #0.1 rst_n = 1'b0;
+    #0.05 rst_n = 1'b0;
     #0.05 expect_reset_code("pulse between edges");
     #0.05 rst_n = 1'b1;
     #0.05 expect_reset_code("after the pulse");
-    @(negedge clk);
-    #0.25 expect_reset_code("first capture after the pulse");
+    @(posedge clk);
+    #0.25 expect_reset_code("first capture after the pulse", 4'd15);
 
     words.push_back(thermometer(15));
     expected.push_back(15);
@@ -163,11 +170,14 @@ module encoder_tb;
     rst_n = 1'b0;
     #0.05 expect_reset_code("asserted between edges");
     repeat (3) begin
-      @(negedge clk);
+      @(posedge clk);
       #0.25 expect_reset_code("asserted, unknown input");
     end
-    therm = thermometer(7);
-    rst_n = 1'b1;
+    #0.1 therm = thermometer(7);
+    @(posedge clk);
+    #0.25 expect_reset_code("asserted, defined word");
+    @(negedge clk);
+    #0.05 rst_n = 1'b1;
     #0.05 expect_reset_code("at second release");
   endtask
 
@@ -266,7 +276,7 @@ module encoder_tb;
              model_count, model_bubbles, data_errors);
     $display("model words whose own code differs from the reference: %0d (not judged)",
              model_disagree);
-    if (compared != model_count + 16 + 16 * 15 + 2 || reset_checks != 36)
+    if (compared != model_count + 16 + 16 * 15 + 2 || reset_checks != 37)
       $fatal(1, "%0d words and %0d reset instants checked", compared, reset_checks);
 
     $display("checked %0d words and %0d reset instants", compared, reset_checks);
