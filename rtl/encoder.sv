@@ -6,14 +6,10 @@ module encoder (
     output logic [3:0]  code
 );
 
-  // The odd bits are held inverted, because the code's edge terms take them inverted and an
-  // inverter on that path misses the slow corner.
-  localparam logic [14:0] ODD_BITS = 15'h2aaa;
-
-  logic [14:0] word;  // corrected word, odd bits inverted, no reset
+  logic [14:0] word;  // corrected word, no reset
 
   // BUBBLE CORRECTION AND WORD REGISTER
-  always_ff @(posedge clk) word <= majority(therm) ^ ODD_BITS;
+  always_ff @(posedge clk) word <= majority(therm);
 
   function automatic logic [14:0] majority(input logic [14:0] word);
     logic [14:0] voted;
@@ -29,7 +25,7 @@ module encoder (
   // ENCODE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) code <= '0;
-    else        code <= binary(word ^ ODD_BITS);
+    else        code <= binary(word);
   end
 
   function automatic logic [3:0] binary(input logic [14:0] word);
