@@ -41,5 +41,7 @@ ACTIVITY_TCL=$work/activity.tcl TYPICAL_LIBERTY=$platform/lib/sg13g2_stdcell_typ
   openroad -exit -no_init -threads 2 flow/power.tcl >"$work/power.log" 2>&1 \
   || { echo "flow: power failed, see $work/power.log" >&2; exit 1; }
 
+grep '^therm_path = ' "$work/timing_slow.log" | sed 's/^therm_path = /flow: latest therm arrival at slow set by /' >&2 || true
 python3 -m sirocco.flow figures --timing "$work/timing_slow.log" "$work/timing_fast.log" \
-  --drc "$reports/5_route_drc.rpt" --route-log "$logs/5_2_route.log" --power "$work/power.log"
+  --therm-timing "$work/timing_slow.log" --drc "$reports/5_route_drc.rpt" --route-log "$logs/5_2_route.log" \
+  --power "$work/power.log"

@@ -80,6 +80,15 @@ def worst_slack(corner_logs):
     return worst
 
 
+def therm_arrival(path):
+    """Latest thermometer arrival that meets setup, in ns after the rising edge, and its lead on the next one in ps."""
+    figures = read_figures(path, ["therm_required_ns", "clock_period_ns"])
+    required, period = figures["therm_required_ns"], figures["clock_period_ns"]
+    if period <= 0:
+        raise MeasurementError(f"{path}: clock period {period} ns")
+    return required, 1e3 * (period - required)
+
+
 def _last_count(text, pattern, what, path):
     counts = re.findall(pattern, text)
     if not counts:
@@ -141,6 +150,7 @@ def main():
     commands.add_parser("activity")
     figures = commands.add_parser("figures")
     figures.add_argument("--timing", nargs="+", required=True)
+    figures.add_argument("--therm-timing", required=True)
     figures.add_argument("--drc", required=True)
     figures.add_argument("--route-log", required=True)
     figures.add_argument("--power", required=True)
@@ -155,9 +165,12 @@ def main():
     slack = worst_slack(args.timing)
     violations = drc_count(args.drc, args.route_log) + antenna_count(args.route_log) + int(unrouted)
     power = total_power_w(args.power)
+    therm_latest, therm_lead = therm_arrival(args.therm_timing)
     emit("slack_ns", slack)
     emit("violations", violations)
     emit("power_mw", 1e3 * power)
+    emit("therm_latest_ns", therm_latest)
+    emit("therm_lead_ps", therm_lead)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from sirocco.flow import antenna_count, drc_count, read_figures, therm_activity, total_power_w, worst_slack
+from sirocco.flow import (antenna_count, drc_count, read_figures, therm_activity, therm_arrival, total_power_w,
+                          worst_slack)
 from sirocco.waves import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -74,6 +75,20 @@ def test_no_corner_fails():
 
 def test_unrouted_nets_are_read():
     assert read_figures(HOLD_WORST, ["unrouted_nets"])["unrouted_nets"] == 2
+
+
+# LATEST THERMOMETER ARRIVAL
+def test_known_therm_arrival_and_its_lead_on_the_next_edge():
+    latest, lead = therm_arrival(CASES / "flow_timing_therm.txt")
+    assert latest == pytest.approx(0.688)
+    assert lead == pytest.approx(312.0)
+
+
+@pytest.mark.parametrize("case", ["flow_timing_setup_worst.txt", "flow_timing_therm_garbled.txt",
+                                  "flow_timing_therm_no_period.txt", "flow_timing_missing.txt"])
+def test_bad_therm_arrival_fails(case):
+    with pytest.raises(MeasurementError):
+        therm_arrival(CASES / case)
 
 
 # ROUTING
