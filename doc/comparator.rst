@@ -97,11 +97,14 @@ comparator_clock    10 to 90% times of ``clkd`` and ``clkc``, the delay of each 
                     with all fifteen comparators on the spines. The buffer's charge per cycle
                     is split into the charge delivered to each spine's load and the rest
                     (drivers, replica and the wire inside the buffer)
-comparator_decision Trip points at comparator 1's levels from either side, and the delay from
-                    the rising ``clkd`` to ``q`` for 4 mV of overdrive in each direction against
-                    the 310 ps capture instant. The integration gain seen by each latch pair
-                    (``latch_nmos_gain``, ``latch_pmos_gain``) is a 10 mV threshold shift on
-                    ``MNA`` or ``MPA`` over the trip point's move
+comparator_decision Trip points at comparator 1's levels from either side, with ``q`` read
+                    302 ps before the next rising ``clkd``, where the encoder's word register
+                    needs it. For 4 mV past each trip point, the times at which the latch
+                    outputs part and ``q`` settles, after the rising ``clkd`` and against the
+                    reset edge, and ``q``'s transition. The fastest ``q`` for a 0.61 V step.
+                    The integration gain seen by each latch pair (``latch_nmos_gain``,
+                    ``latch_pmos_gain``) is a 10 mV threshold shift on ``MNA`` or ``MPA`` over
+                    the trip point's move
 comparator_cin      Input capacitance of each pin with the clock high and low, comparator 1's
                     levels
 offset              Input offset at comparators 1 and 8 by successive approximation (run with
@@ -128,21 +131,27 @@ Clock buffer power, mW (clock)                   11.1      8.7       14.3      2
 Clock buffer charge per cycle, fC (clock)        9267      8069      10802
 Charge into clkc load, fC (clock)                4378      3324      4948
 Charge into clkd load, fC (clock)                1166      1001      1318
-Latch NMOS integration gain (decision)           0.73      0.60      0.72
-Latch PMOS integration gain (decision)           8.5       71        4.9
+Latch NMOS integration gain (decision)           0.72      0.59      0.72
+Latch PMOS integration gain (decision)           9.6       34        5.5
 clkd rise/fall 10-90%, ps (clock)                45/38     58/53     37/33     near 30
 clkc rise/fall 10-90%, ps (clock)                99/65     146/89    78/57
 clkc rising edge after clkd, ps (clock)          98        158       71        about 100 at tt
 clkc falling edge after clkd, ps (clock)         61        95        47        about 40 at tt
-Trip error at comparator 1, mV (decision)        -3.2      no result -24.1
-Decision, 4 mV overdrive, ps (decision)          402       no result 441       under 310
+Trip error at comparator 1, mV (decision)        -1.0      -3.0      -20.1
+Hysteresis, mV (decision)                        0.4       68.1      0.1
+Outputs parted, 4 mV, ps (decision)              351       482       309       by 450
+q settled, 4 mV, ps (decision)                   457       678       494
 Offset sigma, comparator 1, mV (offset, 30)      8.52                          4 (3.2 design)
 Offset sigma, comparator 8, mV (offset, 30)      4.36
 Input capacitance per pin, fF (cin)              139-151
 ================================================ ========= ========= ========= ==============
 
-At ss_cold the decision testbench finds no falling decision within its 2 ns window, so it prints
-no figure there. At ff_hot the rising decision takes 250 ps and the falling one 441 ps.
+The decision figures are the later of the two directions, and come from
+``signoff sim blocks/comparator.toml comparator_decision`` with ``q`` loaded as the encoder of
+doc/encoder_flow.rst loads it. At ss_cold the falling trip point sits 68 mV below the rising one.
+A falling ``q`` there settled 163 ps after the reset edge for 4 mV past that trip point, so only a
+decision well past the threshold is read in time. The outputs part 32 ps later than the 450 ps of
+the decision budget there. The other figures of the bench are in doc/encoder_flow.rst.
 
 The whole converter, from ``signoff run signoff/quantizer.toml`` on 2026-12-21 (the run of the
 README's results table), with refnet as its extracted layout and 20 fF of route on each
@@ -174,7 +183,8 @@ after the capture instant are read as the previous sample.
 Open points
 -----------
 
-- The decision for 4 mV takes about 400 ps at tt, against 310 ps. The outputs fall together to
+- For 4 mV the outputs part 351 ps after ``clkd`` rises at tt and 482 ps at ss_cold, against
+  450 ps, and a falling ``q`` settles at 457 and 678 ps. The outputs fall together to
   about 0.5 V before they separate, where both latch pairs are weak, and the input devices are in
   triode by then.
 - The tail stops only after the outputs have separated, so the input devices still end the

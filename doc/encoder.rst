@@ -1,16 +1,24 @@
 Encoder
 =======
 
-The encoder (rtl/encoder.sv) turns the fifteen comparator outputs into a 4-bit code. The
-comparators evaluate while the clock is high, so the thermometer word is captured on the falling
-edge. A three-input majority on each bit then removes single bubbles, taking ones below bit 0 and
-zeros above bit 14, and the corrected word is registered on the next falling edge. Its code is
-formed from the word's edge terms (each code bit is an OR of bit pairs such as ``w[3] & ~w[7]``,
-two gate levels) and registered on the falling edge after that. A word captured on one falling
-edge therefore appears on ``code`` two falling edges later. The majority has a register stage of
-its own because at the kit's slow corner the correction and a count of ones took 3.1 ns, and the
-correction and the edge terms together still missed the period by 0.39 ns
-(doc/encoder_flow.rst). The reset is active low and asynchronous, and clears all three registers.
+The encoder (rtl/encoder.sv) turns the fifteen comparator outputs into a 4-bit code. Each
+comparator's NAND latch holds q from its decision until its next decision, so the encoder takes
+the thermometer on the rising edge of the clock that starts the next evaluation. A three-input
+majority on each bit removes single bubbles ahead of that register, taking ones below bit 0 and
+zeros above bit 14, and the corrected word is registered on that edge. Its code is formed from
+the word's edge terms (each code bit is an OR of bit pairs such as ``w[3] & ~w[7]``, two gate
+levels) and registered on the next rising edge. A word that a decision puts on ``therm`` therefore
+appears on ``code`` two rising edges later.
+
+The vote sits ahead of the word register and the encoding after it because the thermometer arrives
+late in the period. At the kit's slow corner the vote fits between the latest arrival and the
+rising edge, but no further gate level does. The vote after the word register missed by 0.35 ns
+there (doc/failures.rst), and the trials with part of the encoding ahead of it, or with a latch for
+the word, are listed in doc/encoder_flow.rst.
+
+The reset is active low and asynchronous, and clears the code register only. The word register
+has no reset, because it takes a new word on every edge and the comparators hold a rail at every
+edge. The first code after a release is therefore the word taken on the last rising edge before it.
 
 Ports
 -----
@@ -18,8 +26,8 @@ Ports
 ========== ========= =================================================================
 Port       Direction Function
 ========== ========= =================================================================
-clk        in        Encoder clock (``clkd`` of the quantizer), every register on its falling edge
-rst_n      in        Asynchronous reset, active low
+clk        in        Encoder clock (``clkd`` of the quantizer), both registers on its rising edge
+rst_n      in        Asynchronous reset of the code register, active low
 therm      in        Thermometer word, bit 0 from the lowest threshold
 code       out       Code of the corrected word, 0 to 15
 ========== ========= =================================================================
@@ -30,9 +38,8 @@ Registers
 ========== ===== ============== ======================================
 Register   Width Clock          Reset value
 ========== ===== ============== ======================================
-captured   15    falling clk    0
-corrected  15    falling clk    0
-code       4     falling clk    0
+word       15    rising clk     none
+code       4     rising clk     0
 ========== ===== ============== ======================================
 
 Bubble rule
@@ -46,10 +53,11 @@ from the edge. Otherwise it returns the count of ones of the word (c - 1 or c + 
 Testbench
 ---------
 
-tb/encoder_tb.sv runs in Icarus with a 1 ns clock. One word enters on each clock and its code is
-compared ``LATENCY`` (2) falling edges after its capture. The expected codes come from the bench's own reference, which
-searches for the thermometer word and the flipped bit and applies the rule above. It does not
-copy the majority logic. We drive three sets of words:
+tb/encoder_tb.sv runs in Icarus with a 1 ns clock. One word enters in each clock period, 0.1 ns
+after the rising edge like a comparator decision, and its code is compared ``LATENCY`` (2) periods
+later. The expected codes come from the bench's own reference, which searches for the thermometer
+word and the flipped bit and applies the rule above. It does not copy the majority logic. We drive
+three sets of words:
 
 - every thermometer word (16 words),
 - every single-bubble word, all c and all p (240 words),
@@ -76,15 +84,17 @@ start in. ``code`` must read 0, and never X or Z, at each of these instants:
 - at assertion, with ``therm`` unknown,
 - in both clock phases for 4 cycles with ``therm`` unknown, then 8 cycles with ``therm`` random
   (fixed seed) and changed in each phase,
-- at release, which is placed in the clock's low phase, and just before the first capture,
-- after the first capture, because the later registers then take the cleared word,
-- during and after a 0.1 ns pulse that holds no clock edge, given while ``code`` reads 15, and
-  after the next capture (a register that waited for the clock to clear would leave 15 at one of
-  these instants),
-- during a reset asserted between edges for three falling edges with ``therm`` unknown, and at its
-  release.
+- at release, which is placed in the clock's low phase, and just before the next rising edge,
+- during and after a 0.1 ns pulse that holds no clock edge, given while ``code`` reads 15 (a
+  register that waited for the clock to clear would leave 15 at one of these instants),
+- during a reset asserted between edges for three rising edges with ``therm`` unknown, on a fourth
+  edge that takes a defined word, and at its release.
 
-From the first assertion on, every change of ``code`` to X or Z is counted too.
+Because the word register has no reset, the bench gives it a defined word on the last rising edge
+before each release, as the comparators do. The first code after the first release must then read
+that word's code (9), and the first code after the pulse must read 15 again. From the first
+assertion on, every change of ``code`` to X or Z is counted too. A hand run on a copy whose code
+register has no reset counted 18 unknown outputs and 18 mismatches, so the bench catches it.
 
 The bench prints ``failures = N``, where N adds the mismatches, the unknown outputs and the data
 failures. The command bench ``logic`` (benches/logic.sh) writes the model's words, compiles the
@@ -104,5 +114,6 @@ Results
 -------
 
 ``signoff sim signoff/quantizer.toml logic`` on the encoder of this commit, with 1024 words of the
-model's converter (``model/params_tt.toml``), gave ``failures = 0``. The same bench on a copy with
-the fault's patch applied gave 48 failures, so the planted fault is caught by logic_bench.
+model's converter (``model/params_tt.toml``), gave ``failures = 0`` (1282 words and 37 reset
+instants checked). The same bench on a copy with the fault's patch applied gave 48 failures, so
+the planted fault is caught by logic_bench.

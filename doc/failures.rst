@@ -303,12 +303,15 @@ Code outputs timed to the rising edge
    falling edge, like the encoder's own registers, and the constraint now says so.
 
 Encoder power (open)
-   The routed encoder draws 4.36 mW at typical with the sine's activity, 3.00 mW of it in its 34
-   registers, against the 1.0 mW planned. It is part of the unmet power row. Folding the
-   majority vote into the code register leaves 19 registers and 3.07 mW (make encoder-power on a
-   branch, logic bench 0 failures with one stage of latency), but the path from the capture
-   register through the vote and the edge terms misses by 0.347 ns at slow, so it was not
-   kept.
+   The routed encoder drew 4.36 mW at typical with the sine's activity, 3.00 mW of it in its 34
+   registers, against the 1.0 mW planned. Folding the majority vote into the code register left
+   19 registers and 3.07 mW (make encoder-power on a branch, logic bench 0 failures with one
+   stage of latency), but the path from the capture register through the vote and the edge terms
+   missed by 0.347 ns at slow, so it was not kept. The encoder now takes the voted word on the
+   rising edge in 15 registers and the code one period later in 4, and draws 2.31 mW against the
+   2.0 mW of the power budget (doc/encoder_flow.rst). Its registers take 1.53 mW of it and its
+   input buffers 0.26 mW. A latch for the word, and words of 8 bits with part of the encoding
+   ahead of their register, missed setup at slow. It is part of the unmet power row.
 
 Model and planted faults
 ------------------------

@@ -33,7 +33,7 @@ registers the thermometer as a 4-bit code.
 
 Comparator k takes refp from tap k and refn from tap 16 - k, so its threshold is (k - 8) x 40 mV.
 The clock's rising edge starts evaluation, and the encoder captures the thermometer on the
-falling edge. Every comparator input carries a compensation device of the input device's type and
+rising edge that starts the next one. Every comparator input carries a compensation device of the input device's type and
 length, driven by clkc, whose edges the clock buffer times from a replica of the comparator tail
 so that the kick of each edge is cancelled where it arises. The blocks are described in
 doc/refbuf.rst, doc/refnet.rst, doc/comparator.rst, doc/encoder.rst and doc/encoder_flow.rst,
