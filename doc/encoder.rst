@@ -12,9 +12,10 @@ appears on ``code`` two rising edges later.
 
 The vote sits ahead of the word register and the encoding after it because the thermometer arrives
 late in the period. At the kit's slow corner the vote fits between the latest arrival and the
-rising edge, but no further gate level does. The vote after the word register missed by 0.35 ns
-there (doc/failures.rst), and the trials with part of the encoding ahead of it, or with a latch for
-the word, are listed in doc/encoder_flow.rst.
+rising edge, but no further gate level does. The vote after the word register missed by 0.31 to 0.35 ns
+there with one clock tree, and by 24 ps or more with the two registers skewed (doc/failures.rst).
+These trials, and those with part of the encoding ahead of the register or with a latch for the
+word, are listed in doc/encoder_flow.rst.
 
 The reset is active low and asynchronous, and clears the code register only. The word register
 has no reset, because it takes a new word on every edge and the comparators hold a rail at every

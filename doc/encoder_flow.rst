@@ -284,6 +284,52 @@ the word register, which the thermometer's arrival leaves no room for. The one-h
 the bits were independent and gave it no saving, and its hold missed at the slow corner. The vote
 after the word register missed by 0.35 ns at the slow corner (doc/failures.rst).
 
+Word register at the pins
+-------------------------
+
+The latest arrival is set by the spread between the longest and the shortest path from a therm
+pin to its register, because the register's sampling instant has to sit between the latest
+arrival plus setup and the earliest change (188 ps after the next edge) less hold. With the
+input buffer, the hold buffer and the vote ahead of the register, the first cut's lead is 302 ps
+with 82 ps of hold slack left at slow. We therefore took the thermometer straight into the word register and moved the vote
+into the period of the encoding, with the same two registers and latency. The runs below are
+``flow/run.sh`` on the same SDC, with the figures it printed. Slack is the worst of setup,
+recovery and the outputs, hold the worst hold slack, power the total at typical. From the fourth
+row on, each row changes one thing from the row above.
+
+========================================================== ====== ======== ======== ============ ======
+Trial                                                      Lead   Setup    Setup    Hold         Power
+                                                           (ps)   slow     fast     slow / fast  (mW)
+                                                                  (ns)     (ns)     (ns)
+========================================================== ====== ======== ======== ============ ======
+First cut (vote ahead of the word register), kept          302    +0.017   +0.176   +0.082/0.147 2.31
+Word register at the pins, buf_2 input buffers, one tree   245    -0.310   n/a      +0.075/n/a   2.73
+As above, no input buffers, word clock from two buf_4 and  83     -0.123   +0.282   +0.061/0.067 2.41
+code clock one buf_1 ahead of the tree
+Word clock from two buf_8                                  127    -0.059   +0.262   +0.111/0.130 2.50
+Code clock two buf_1 ahead of the tree                     127    -0.060   +0.261   +0.116/0.067 2.48
+Code clock one buf_1 and two inv_1 ahead of the tree       127    -0.024   +0.262   +0.116/0.084 2.46
+========================================================== ====== ======== ======== ============ ======
+
+With one balanced tree the vote and the encoding after the word register missed by 0.31 ns at
+slow (word[4] to code[0]: the flop's clock to Q 0.34 ns, a buffer and four gates 0.72 ns). The
+later rows skew the two registers with buffers of the netlist, kept by ``set_dont_touch``, and let
+the clock tree step build only the code register's tree (``-clk_nets``), because it stops with an
+ODB error when it meets a buffer or net that is kept. The word register then samples 0.13 to 0.17
+ns after the edge with no buffer on its D pins and no hold buffers, which gives the 83 to 127 ps
+leads. The code register's clock is then caught between two limits at slow: the vote and the
+encoding need it at least 0.39 ns after the edge as timed for setup (early derate), and the code
+outputs, due 0.2 ns before the next edge behind a 0.31 ns clock to Q, at most 0.47 ns as timed
+for them (late derate). Without the derate that leaves 0.41 to 0.45 ns. The best run met the
+inner path and missed the outputs by 24 ps.
+
+None of them saves power. Split per instance at typical (the buf_4 and buf_8 runs), the 19
+registers drew 1.59 and 1.62 mW, 78 to 107 uW each, against 1.53 mW in the first cut. The word
+register's two clock buffers took 0.16 mW as buf_4 and 0.24 mW as buf_8, and the logic with its
+repair buffers 0.54 and 0.55 mW, against 0.33 mW. Dropping the 0.26 mW of input buffers was
+therefore eaten by the rest. With 19 flip-flops at 70 uW or more, 2.0 mW leaves about 0.6 mW
+for the logic and the clock, which these runs did not reach.
+
 Two further costs come from the comparator. The input buffers (0.26 mW) are there because q comes
 from a 1 um NAND, and the thermometer's late arrival leaves the vote no slack, so the word cannot
 be made any smaller ahead of its register.

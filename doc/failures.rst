@@ -313,6 +313,15 @@ Encoder power (open)
    input buffers 0.26 mW. A latch for the word, and words of 8 bits with part of the encoding
    ahead of their register, missed setup at slow. It is part of the unmet power row.
 
+Word register at the pins
+   Taking the thermometer straight into the word register, with the vote moved behind it, gave
+   a latest arrival of 0.87 to 0.92 ns at slow (a lead of 83 to 127 ps on the next edge, against
+   302 ps), with the two registers skewed by buffers of the netlist. No run closed at slow: with
+   one balanced tree the path through the vote and the encoding missed by 0.31 ns, and with the
+   skew the code register's clock could not be both late enough for that path and early enough
+   for the code outputs (best -0.024 ns). They drew 2.41 to 2.73 mW, more than the first cut,
+   so the first cut is kept (doc/encoder_flow.rst). Open.
+
 Model and planted faults
 ------------------------
 
