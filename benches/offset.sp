@@ -58,7 +58,7 @@ option method=gear reltol=1e-4
 save vdd clkd q1 q8
 
 * SEARCH
-* Each step evaluates twice and reads q 60 ps before the third rising edge, where the encoder's
+* Each step evaluates twice and reads q 302 ps before the third rising edge, where the encoder's
 * word register samples the second decision. Reset reloads the circuit, so the sources are altered after it.
 let vcm = 0.70
 let trip1 = -0.28
@@ -70,10 +70,10 @@ repeat 12
   alter @vinn1[dc] = vcm - trip1 / 2
   alter @vinp8[dc] = vcm + trip8 / 2
   alter @vinn8[dc] = vcm - trip8 / 2
-  tran 2p 2.3n
+  tran 2p 2.1n
   let half = v(vdd)[0] / 2
   meas tran tsecond when v(clkd)=$&half rise=2
-  let tread = tsecond + 1n - 60p
+  let tread = tsecond + 1n - 302p
   meas tran read1 find v(q1) at=$&tread
   meas tran read8 find v(q8) at=$&tread
   if read1 > half

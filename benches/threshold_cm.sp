@@ -30,7 +30,7 @@ let step = 0.016
 
 * SEARCH
 * The search covers 32 mV either side of the ideal threshold in 0.125 mV steps. Each step runs
-* eight periods, so the references reach their clocked state, and reads the eighth decision 60 ps
+* eight periods, so the references reach their clocked state, and reads the eighth decision 302 ps
 * before the ninth rising edge, where the encoder's word register samples it.
 repeat 8
   reset
@@ -41,7 +41,7 @@ repeat 8
   tran 5p 8.5n
   let half = v(vdd)[0] / 2
   meas tran teighth when v(clkd)=$&half rise=8
-  let tread = teighth + 1n - 60p
+  let tread = teighth + 1n - 302p
   if goal < 0
     meas tran level find v(q1) at=$&tread
   else

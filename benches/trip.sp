@@ -44,7 +44,7 @@ option method=gear reltol=1e-4
 save vdd clkd q
 
 * TRIP POINT
-* The search starts each run from the opposite decision, and reads q 60 ps before the next
+* The search starts each run from the opposite decision, and reads q 302 ps before the next
 * rising edge, where the encoder's word register samples it. alterparam takes effect at the next reset, so it always comes first.
 let found = -0.28
 let step = 0.064
@@ -53,10 +53,10 @@ repeat 12
   alterparam od = 0
   alterparam pre = -0.1
   reset
-  tran 2p 2.3n
+  tran 2p 2.1n
   let half = v(vdd)[0] / 2
   meas tran tsecond when v(clkd)=$&half rise=2
-  let tread = tsecond + 1n - 60p
+  let tread = tsecond + 1n - 302p
   meas tran level find v(q) at=$&tread
   if level > half
     let found = found - step

@@ -5,9 +5,10 @@ from sirocco.waves import MeasurementError
 COMPARATORS = 15
 LSB = 0.040
 # The encoder's word register takes the thermometer on the rising edge of clkd
-# that starts the next evaluation. Its inputs must be settled this long before
-# that edge at the slow corner, so the benches read each word there.
-CAPTURE_SETUP = 60e-12
+# that starts the next evaluation, behind its input buffers and majority vote.
+# At the slow corner the routed encoder needs the thermometer settled this long
+# before that edge (therm_lead_ps of the flow bench), so the benches read there.
+CAPTURE_SETUP = 302e-12
 
 
 def ideal_threshold(comparator):

@@ -20,7 +20,7 @@ def test_capture_sits_setup_before_next_rising_edge():
     edges, captures = thermometer.decision_instants(time, clock, SUPPLY)
     # rises at 0.25, 1.25, 2.25 and 3.25 ns; the last one only closes the third evaluation
     assert np.allclose(edges, [0.25e-9, 1.25e-9, 2.25e-9], atol=1e-12)
-    assert np.allclose(captures, [1.19e-9, 2.19e-9, 3.19e-9], atol=1e-12)
+    assert np.allclose(captures, [0.948e-9, 1.948e-9, 2.948e-9], atol=1e-12)
 
 
 def test_capture_needs_a_following_edge():
@@ -133,15 +133,15 @@ def test_inverted_input_is_caught():
 
 
 def test_decision_in_the_reset_phase_is_read_as_its_own_word():
-    # decided 700 ps after the rise, inside the reset phase and before the capture at 940 ps
-    waves = converter(ramp_levels(), ideal_thresholds(), decision_delay=700e-12)
+    # decided 600 ps after the rise, inside the reset phase and before the capture at 698 ps
+    waves = converter(ramp_levels(), ideal_thresholds(), decision_delay=600e-12)
     figures = ramp.measure(waves, SUPPLY)
     assert figures["threshold_error_lsb"] <= 0.05 + 1e-9
 
 
 def test_late_decision_is_read_as_the_old_word():
-    # decided 970 ps after the rise, after the capture instant 60 ps before the next rise
-    waves = converter(ramp_levels(), ideal_thresholds(), decision_delay=970e-12)
+    # decided 750 ps after the rise, after the capture instant 302 ps before the next rise
+    waves = converter(ramp_levels(), ideal_thresholds(), decision_delay=750e-12)
     figures = ramp.measure(waves, SUPPLY)
     assert figures["threshold_error_lsb"] == pytest.approx(0.1, abs=0.055)
     assert figures["error8_mv"] > 1.0
