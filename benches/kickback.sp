@@ -6,7 +6,9 @@ kickback with the input toggling full scale every clock
 vinp inp_src 0 pulse(0.55 0.85 0.85n 30p 30p 970p 2n)
 vinn inn_src 0 pulse(0.85 0.55 0.85n 30p 30p 970p 2n)
 
-.option method=gear reltol=1e-4
+* Gmin stepping does not converge on the whole converter, so the operating point starts
+* with source stepping.
+.option method=gear reltol=1e-4 gminsteps=0
 .save v(clkd) v(xdut.clkc) v(vinp) v(vinn) v(xdut.top) v(xdut.bot) v(xdut.rp1) v(xdut.rp2) v(xdut.rp3) v(xdut.rp4) v(xdut.rp5) v(xdut.rp6) v(xdut.rp7) v(xdut.rp8) v(xdut.rp9) v(xdut.rp10) v(xdut.rp11) v(xdut.rp12) v(xdut.rp13) v(xdut.rp14) v(xdut.rp15) v(xdut.rn1) v(xdut.rn2) v(xdut.rn3) v(xdut.rn4) v(xdut.rn5) v(xdut.rn6) v(xdut.rn7) v(xdut.rn8) v(xdut.rn9) v(xdut.rn10) v(xdut.rn11) v(xdut.rn12) v(xdut.rn13) v(xdut.rn14) v(xdut.rn15)
 
 .control
@@ -17,7 +19,8 @@ let supply = @vdd[dc]
 
 * the same circuit with its clock held low
 alter @vclk[pulse] = [ 0 0 0.2n 30p 30p 470p 1n ]
-tran 5p 30n
+* Nothing switches with the clock held, so the step may grow to 50 ps between the input's edges.
+tran 5p 30n 0 50p
 let clkd = v(clkd)
 let vinp = v(vinp)
 let vinn = v(vinn)

@@ -45,7 +45,10 @@ xload13 y13 q13 vdd 0 sg13g2_inv_1
 xload14 y14 q14 vdd 0 sg13g2_inv_1
 xload15 y15 q15 vdd 0 sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+* The bench reads 1 ns averages of the ladder against windows of several mV, so the
+* truncation error is allowed ten times the decision benches' (trtol) while reltol
+* stays for convergence. The 1 ns step limit keeps the record as dense as those averages.
+.option method=gear reltol=1e-4 trtol=70
 
 .control
 set num_threads=1
