@@ -72,6 +72,9 @@ iinjb 0 botfb dc 0 ac 0
 
 .control
 set num_threads=1
+* Gmin stepping does not converge on this circuit, so each operating point starts with
+* source stepping.
+option gminsteps=0
 save v(top) v(bot) v(topfb) v(botfb) v(vdd) i(vinjt) i(vinjb) i(vbuf) v(xbuf.sa) v(xbuf.sb) v(xbuf.x1) v(xbuf.x2)
 op
 let span_mv = 1000*(v(top) - v(bot))
