@@ -103,7 +103,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clkd {" ".join(f"vmp{k}#branch vmn{k}#branch" for k in range(1, 16))}
-tran 1p {stop_ns}n 0 1p
+tran 1p {stop_ns}n 0 2p
 linearize
 wrdata {out}/kick.txt clkd {meters}
 .endc
@@ -121,7 +121,7 @@ def converter_kick(header, netlist, quantizer, fixture, out, stop_ns=16):
 .include {quantizer}
 .include {fixture}
 {TOGGLE}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gminsteps=0
 .save v(clkd) {pins}
 .control
 set num_threads=1
@@ -129,7 +129,7 @@ set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]
 alter @vclk[pulse] = [ 0 0 0.2n 30p 30p 470p 1n ]
-tran 5p 6n
+tran 5p 6n 0 50p
 linearize
 wrdata {out}/held.txt {pins}
 alter @vclk[pulse] = [ 0 $&supply 0.2n 30p 30p 470p 1n ]
