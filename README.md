@@ -166,23 +166,67 @@ finger and the spacing between the taps' wells, and its length by the eighteen l
 
 ## Run times
 
-Each bench was timed once at tt, as the wall time of its run inside the eight-job `signoff run`
-of `.ci/run` on a clean clone (one ngspice thread each), on this machine, while one further
-ngspice run shared it.
+CI must stay within 120 CPU-minutes. The table gives each bench's CPU time (user and system time
+of its ngspice runs, one thread each) from `/usr/bin/time signoff sim signoff/quantizer.toml BENCH
+--corner CORNER` on the decks of this commit, or from the same deck run by hand with the kit's
+.spiceinit where a corner was timed that way. The machine was shared with other simulations, and
+an unchanged deck timed on different occasions differed by up to 1.7 times (trip at tt, 13.6 s and
+22.7 s), so each figure is good to about a third. The last column multiplies each bench by its
+runs in CI, faults included.
 
-| bench | simulated | wall time |
-|---|---|---|
-| ramp | 170 ns | 27.0 min |
-| startup | 2.15 us and 12.05 us (100 ns and 10 us supply ramps, each then 50 clocked periods) | 21.9 min |
-| sine | 74 ns | 12.3 min |
-| kick_compare | the kickback bench on refnet and on the MIM ladder, side by side | 8.6 min |
-| kickback | 2 x 30 ns (held and clocked) | 8.1 min |
-| model | 30 pin .ac runs, 8 ns of kick currents, 6 ns and 16 ns of the whole converter, .noise | 7.3 min |
-| flow | the encoder through ORFS, timing at two corners, power | 2.4 min |
-| stability | .ac, differential and common mode | 2.3 min |
-| offset | one sample, twelve 2 ns steps | 0.9 to 1.1 min |
-| trip | twelve 2 ns steps | 0.7 min |
-| logic | Icarus, 1282 words and the reset test | 5 s |
+| bench | simulated | tt | ss_cold | ff_hot | runs in CI | CI, min |
+|---|---|---|---|---|---|---|
+| ramp | 170 ns | 6.5 min | 5.6 min | 9.5 min | three corners | 21.6 |
+| offset | one sample, twelve 2 ns steps | 0.4 min | | | 30 samples at tt | 12.0 |
+| sine | 74 ns | 3.0 min | 3.3 min | 5.0 min | three corners | 11.3 |
+| startup | 2.15 us and 12.05 us (100 ns and 10 us supply ramps, each then 50 clocked periods) | 3.2 min | 3.4 min | 4.6 min | three corners | 11.2 |
+| kickback | 2 x 30 ns (held and clocked) | 1.5 min | 1.5 min | 2.5 min | three corners, and tt for gate_pmos_on_vdd | 7.1 |
+| model | 30 pin .ac runs, 8 ns of kick currents, 6 ns and 16 ns of the whole converter, .noise | 2.2 min | | | tt, and tt for gate_pmos_on_vdd_model | 4.3 |
+| kick_compare | the kickback bench on refnet and on the MIM ladder, side by side | 2.4 min | | | tt | 2.4 |
+| flow | the encoder through ORFS, timing at two corners, power | | | | once | 2.4 |
+| stability | .ac, differential and common mode | 17 s | 28 s | 16 s | three corners | 1.0 |
+| trip | twelve 2 ns steps | 14 to 23 s | | | tt, and tt for input_minimum_length | 0.8 |
+| logic | Icarus, 1282 words and the reset test | 5 s | | | once, and once for bubble_neighbour | 0.2 |
+| sum | | | | | | 74.4 |
 
-The whole `signoff run signoff/quantizer.toml` took 47 minutes, 39 of them in its benches and 8
-in its four faults. `.ci/run` took 48 minutes in all.
+The flow was not timed here, and its row is its wall time in an earlier CI run. The refnet
+configuration (DRC, LVS, extraction and its .ac bench) is not in the table.
+
+The clocked benches take about 250 accepted points a nanosecond (the ramp at tt). The 5 ps step
+limit binds for about half of each clock period, and the truncation error holds the step under
+5 ps for the rest. Lifting the limit to 20 ps saves only a tenth of the points, because the
+truncation error keeps the step near 4 ps for about 300 ps after each rising and each falling
+clock edge, not only at the compensation clock's edges. With the clock held and a 100 ps limit, the same circuit
+takes about 28 points a nanosecond. Both limits matter for the ramp's words. On a 36 ns ramp from
++200 mV at tt, the deck's settings keep the reference at comparators 3 and 13 to 15 within 40 uV
+of a run limited to 1 ps at every evaluating edge, a 20 ps limit moves it by up to 0.17 mV and
+flips comparator 15 at 304 mV, and on the whole tt ramp a ten times looser truncation error
+(trtol=70) moves four thresholds by one 4 mV step. Method trap with the same tolerances stays
+within 7 uV of the 1 ps run there with a fifth fewer iterations, and still moves threshold 11 of
+the tt ramp by one step. Comparator 11 trips within tens of uV of the 132 mV level, and its
+decision there differs between the 5 ps and the 1 ps run too (on a 20 ns ramp from +100 mV). The
+offset bench is held by its 2 ps limit in the same way: comparator 1's nominal offset is 2.72 mV
+at 1 ps and 0.5 ps, 2.59 mV at 2 ps and 2.34 mV at 5 ps. The ramp, sine, offset and trip decks
+are therefore unchanged.
+
+The other benches read figures that do not need this, and their decks are set for what they read:
+
+- startup reads 1 ns averages of the ladder against windows of several mV, so it runs with
+  trtol=70 and keeps its 1 ns step limit, which the averages need (a 10 ns limit moved the long
+  ramp's figure by 4.3 ns). Its figures are unchanged at tt (866.7 ns and 17.95 ns) and ff_hot
+  (886.4 ns and 13.5 ns), and at ss_cold the short ramp's moves from 25.2 ns to 25.0 ns.
+- kickback limits its held run to 50 ps instead of 5 ps, and every converter operating point
+  starts with source stepping (gminsteps=0), where gmin stepping failed at tt and ss_cold before
+  source stepping converged. The residual moves by 1.4 uV at tt, 1.1 uV at ss_cold and 1.3 uV at
+  ff_hot, and no comparator's residual or common-mode figure by more than 15 uV. The worst
+  comparator at tt changes from 13 to 3, whose residuals differ by 0.3 uV.
+- stability starts its five operating points with source stepping, and its figures are unchanged
+  at tt, ss_cold and ff_hot.
+- model limits its kick-current run to 2 ps instead of 1 ps, and its converter's held run to
+  50 ps with source stepping. At tt the agreement moves from 10.94% to 10.82%, the model peak by
+  0.05 mV and the residual by 0.7 uV.
+
+The decks before these changes took about 91 CPU-minutes on the same terms. A clean-clone CI of
+those decks took 229 CPU-minutes with eight jobs on eight cores, where each bench ran two to four
+times longer than it does here (the ramp 27 minutes against 6.5). The sum above therefore holds
+for benches run one or two at a time, and CI with eight jobs may still take about 190.
