@@ -19,7 +19,7 @@ let supply = @vdd[dc]
 
 * the same circuit with its clock held low
 alter @vclk[pulse] = [ 0 0 0.2n 30p 30p 470p 1n ]
-* Nothing switches with the clock held, so the step may grow to 50 ps between the input's edges.
+* With the clock held only the input moves, so the step may grow to 50 ps between its edges.
 tran 5p 30n 0 50p
 let clkd = v(clkd)
 let vinp = v(vinp)
