@@ -207,25 +207,25 @@ C {lab_pin.sym} 2020 300 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1980 300 0 0 {name=l124 lab=ib}
 T {NOR} 2090 280 0 0 0.2 0.2 {}
 T {SR LATCH} 1100 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MSPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MSPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 670 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1120 730 0 1 {name=l126 lab=q}
 C {lab_pin.sym} 1120 700 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 1080 700 0 0 {name=l128 lab=sa}
 T {set NAND} 1190 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MSPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MSPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 1420 730 0 1 {name=l130 lab=q}
 C {lab_pin.sym} 1420 700 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1380 700 0 0 {name=l132 lab=qb}
 T {set NAND} 1490 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=MSNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=MSNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 670 0 1 {name=l133 lab=q}
 C {lab_pin.sym} 1720 730 0 1 {name=l134 lab=sn}
 C {lab_pin.sym} 1720 700 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1680 700 0 0 {name=l136 lab=sa}
-T {set NAND} 1790 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MSNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set NAND, 2 um for the encoder pin and its wire} 1790 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MSNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 670 0 1 {name=l137 lab=sn}
 C {lab_pin.sym} 2020 730 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 2020 700 0 1 {name=l139 lab=vss}
