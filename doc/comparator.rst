@@ -21,6 +21,13 @@ still near 0.7 V. A NOR of ``ia`` and ``ib`` (``run``) then turns ``MSTOP`` off 
 The tail is stopped from the outputs, not from a fixed pulse, so a late decision keeps its
 current until it completes.
 
+``q`` drives the encoder's therm pin, whose input buffer and wire take up to 6.1 fF, and must be
+at a rail 302 ps before the next rising edge of ``clkd``, where the word register needs it at the
+slow corner. The NAND that drives ``q`` is therefore 2 um wide, twice the rest of the latch. With
+1 um devices the 4 mV decision settled as fast (comparator_decision), but the tt ramp showed one
+word with ``q`` of comparator 12 still at 21% of the supply at that instant, after a decision at
+zero overdrive that settled 665 ps after the edge. With 2 um the tt ramp shows none.
+
 Each of the four input nodes carries a compensation device of the input device's type and length
 (``MCINP``, ``MCREFN``, ``MCREFP``, ``MCINN``) with source and drain on ``clkc``. When ``clkc``
 rises its channel empties into the gate node while the input device's channel forms, and the

@@ -7,6 +7,8 @@ the plan, with its severity, the fix that went into the plan and the test or run
 it. R1 to R10 come from the first review. S1 to S3 come from a second reading of the plan and the
 specification, made without simulation. R11 to R22, in the second table, come from reading the
 first circuit's waveforms and from one reviewer's reading of the rewritten comparator plan.
+R23 to R33, in the third table, come from trials on the landed converter and one reviewer's
+reading of the plan that they changed.
 
 The status column gives what the circuit shows at the commit that carries this file: the
 schematics of refbuf, comparator and clkbuf, with refnet as its extracted layout. The figures
@@ -135,9 +137,8 @@ doc/comparator.rst and doc/refbuf.rst, and from the runs in doc/refnet.rst and d
        corner) before the falling clock edge. The encoder's flow constrains the thermometer to
        arrive 350 ps after the rising edge.
      - ramp and sine at every corner; logic_slack once the encoder exists
-     - Done. The ramp and sine read each word 190 ps before the falling edge, and the encoder's
-       flow constrains the thermometer to arrive 350 ps after the rising edge (flow/encoder.sdc),
-       with logic_slack met at +0.001 ns (doc/encoder_flow.rst).
+     - Superseded by R24. The benches now read each word where the encoder's word register
+       needs it, 302 ps before the next rising edge of clkd.
    * - S2
      - The power row comes from a bench without the encoder, so a converter at 13.5 mW would pass
        while the whole quantizer draws about 14.5 mW.
@@ -234,14 +235,10 @@ comparator section of the plan against the specification by hand calculation (R1
      - Decision valid 310 ps after the rising edge for 4 mV at every corner; the ff_hot fault
        found at its cause.
      - comparator decision bench at three corners; monotone, sine_function, sine_monotone
-     - Open. A 4 mV decision takes 402 ps at tt and 441 ps at ff_hot, and at ss_cold the
-       falling decision does not come within 2 ns (comparator_decision). The sine at tt shows
-       12 codes and 54 non-monotone words, because late decisions are read at the capture
-       instant. At ff_hot the ramp has 9 non-monotone words and the sine 16 codes with 6.
-       At ss_cold every decision in the sine comes after the capture instant, so its words are
-       the previous sample's. The ff_hot fault is found at its cause: both detectors switch on
-       the outputs' common dip and the SR latch forces a one, which puts the thresholds 14 to
-       22 mV low (doc/comparator_attempts.rst, Output stage and the common dip). Not yet fixed.
+     - Partly met. Read 302 ps before the next rising edge (R24), the ramp and sine show 16
+       codes at every corner, and the ff_hot ramp no non-monotone word. A 4 mV decision parts
+       the latch outputs 350, 480 and 309 ps after clkd rises (tt, ss_cold, ff_hot,
+       comparator_decision), so at ss_cold late words remain (monotone, sine_monotone).
    * - R17
      - The gate could not hold the 150 ps root at ss_cold (185 to 208 ps) and R2 at five times
        R1 at tt at once.
@@ -283,10 +280,9 @@ comparator section of the plan against the specification by hand calculation (R1
      - serious
      - Nothing in series with the signal inputs.
      - sine_function at every corner; .ac of the input bus at ss_cold
-     - Met. Nothing is in series with the signal inputs. The bus with its fifteen comparators
-       has a single-pole time constant of 116 ps (clock low) and 125 ps (clock high) at
-       ss_cold, and a gain of 0.93 at 484 MHz (doc/runs.rst). The missing sine codes at tt come
-       from R16, not from the bus.
+     - Superseded by R23 and R28. The mirror gates now sit in series with the signal inputs,
+       and the sine's source is set for full scale on the bus. Without them the bus had a
+       single-pole time constant of 116 to 125 ps and a gain of 0.93 at 484 MHz at ss_cold.
    * - R22
      - A current-limited tail takes about 370 ps to decide 4 mV at tt and about 700 ps at ss_cold
        with L = 1 um, past the 310 ps capture budget.
@@ -296,6 +292,142 @@ comparator section of the plan against the specification by hand calculation (R1
      - comparator decision bench at three corners, comparator 1's levels
      - Open. The input devices are at L = 0.5 um, and the decision still takes 402 ps for 4 mV
        at tt.
+
+Review of the capture and mirror-gate plan
+------------------------------------------
+
+Trials on the landed converter (netlist edits outside the project, read with the project's ramp,
+sine and kickback testbenches) moved the plan to a capture on the next rising edge, mirror gates
+in the signal inputs and a two-register encoder (R23 to R29). One reviewer then read the
+rewritten sections against the specification by hand calculation (R30 to R33).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R23
+     - The fifteen comparators draw their input devices' channel charge from the two bus nodes,
+       and that charge grows with the gate voltage, so the bus dips in proportion to the input
+       while they integrate. With compensation the landed design kept a gain error near 7% at
+       tt (0.55 LSB).
+     - serious
+     - Mirror gates: each signal input reaches its comparator through a gate of the reference
+       gates' devices, drawn in refnet's gate array beside them.
+     - threshold_error with its common shift and gain error, every corner; cm_diff_mv at the
+       comparator's pins
+     - Met. The mirror gates are drawn in refnet (LVS matched, doc/refnet.rst). On the ramp the
+       threshold error is 0.05, 0.25 and 0.15 LSB at tt, ss_cold and ff_hot, with a common shift
+       of 1.7, 8.9 and 1.5 mV and a gain error of 0.7, -1.0 and -4.5 mV at comparators 1 and 15.
+       The ff_hot gain error is over its 1.0 mV budget, read on 4 mV ramp steps.
+   * - R24
+     - q was read 190 ps before the falling edge, while late decisions were still resolving (344
+       outputs between the rails on the tt sine, 18 on the ff_hot ramp). The NAND SR latch holds
+       q until the next decision, so the read came early.
+     - serious
+     - The encoder's word register takes the thermometer on the next rising edge of clkd, and
+       every testbench reads q at that register's setup time before that edge.
+     - sine_function, sine_monotone and monotone at every corner; the flow's arrival
+       constraints from the decision testbench
+     - Done, with a later read than planned. The encoder's word register sits behind input
+       buffers and the majority vote, so it needs the thermometer 302 ps before the next rising
+       edge at the slow corner (doc/encoder_flow.rst), and every testbench reads q there. The
+       sine shows 16 codes at every corner. At ss_cold small-overdrive decisions still settle
+       after that instant (monotone and sine_monotone open, doc/failures.rst).
+   * - R25
+     - The compensation branch takes 6.27 pC a cycle, each comparator 0.57 mW, and the total is
+       28.1 mW against 14 mW. The compensation's charge follows the input devices' kick, which
+       runs into triode.
+     - serious
+     - A self-limited integration that stops before triode, then the compensation and its driver
+       resized.
+     - power at tt; charge per cycle of each branch in comparator_clock
+     - Open. The comparator and its compensation are unchanged, and the power row reads
+       about 26 mW at tt.
+   * - R26
+     - The routed encoder has 34 flip-flops and draws 4.36 mW, 69% of it in its registers.
+     - serious
+     - One register stage for the word on the rising edge, majority and encoding in the next
+       period, one register for the code.
+     - routed encoder power in the power row; logic_slack at slow and fast
+     - Partly met. 19 registers (15 for the voted word, 4 for the code), slack +0.017 ns at
+       slow and +0.176 ns at fast, no routing violation, 2.31 mW against 2.0 mW
+       (rtl/encoder_power.txt).
+   * - R27
+     - Offset sigma 8.5 mV at comparator 1. The input drains reach ground before the latch
+       regenerates, so the latch NMOS sees an integration gain of 0.73 and its 2 um2 pair adds
+       5.3 mV at the input.
+     - serious
+     - The latch's share at the input brought to about 1.5 mV by a higher integration gain
+       (input overdrive during integration) or a larger latch.
+     - offset_sigma; latch_nmos_gain and latch_pmos_gain in comparator_decision
+     - Open. The latch NMOS integration gain is 0.73, 0.59 and 0.72 at tt, ss_cold and
+       ff_hot (comparator_decision); the comparator is unchanged.
+   * - R28
+     - The mirror gates load the bus, so a 50 ohm source puts only 0.76 of its amplitude on it.
+       A 0.33 V source left about 0.25 V at the gates and the tt sine lost codes 0 and 15.
+     - serious
+     - Full scale is defined at the pins: the sine's source is set for 0.33 V differential peak
+       on the bus, the fitted bus and pin amplitudes are printed, and the gates must see at
+       least 0.9 of the bus at 484 MHz.
+     - sine_function at every corner; input_gate_gain (input_network) at every corner
+     - Met. The sine's 50 ohm source is 0.43 V differential peak, which puts a fitted 330,
+       332 and 331 mV on the bus and 322, 313 and 326 mV at comparator 1's pins (tt, ss_cold,
+       ff_hot). The gates see 0.974, 0.937 and 0.985 of the bus at 484 MHz (input_network), and
+       the sine shows 16 codes at every corner.
+   * - R29
+     - At ff_hot both high-threshold detectors switch on the outputs' common dip, stop the tail
+       before the latch has decided and assert both SR inputs, so late decisions read high (9
+       non-monotone ramp words, thresholds 14 to 22 mV low).
+     - serious
+     - A tail stop must not fire on the common dip, and the capture after reset (R24) reads the
+       settled state.
+     - monotone and threshold_error at ff_hot; comparator_decision at ff_hot
+     - Partly met. Read after reset, the ff_hot ramp shows no non-monotone word and its
+       thresholds sit within 0.15 LSB. The tail stop still fires on the common dip, and at
+       zero overdrive the SR latch still forces q high first (comparator 12 at tt, doc/comparator.rst).
+   * - R30
+     - The power row did not close on the plan's own charges: about 18.5 mW against 14 mW.
+     - serious
+     - Power rebuilt part by part from charge per cycle: buffer 2.5 mW, comparators 235 fC,
+       clkd 1.5 pC, clkc 1.5 pC, encoder 2.0 mW, 12.5 mW in all.
+     - power at tt; charge per cycle printed by each block testbench at tt
+     - Open. The power row reads about 26 mW at tt. Of the plan's levers only the encoder's
+       has been taken (4.36 to 2.31 mW).
+   * - R31
+     - The threshold terms add linearly on a run without mismatch, and the plan's sum was 12.5 mV
+       against 12 mV. At comparator 1 at ss_cold the terms reach 16.4 mV (0.41 LSB).
+     - serious
+     - Linear budget of 10.5 mV: span 2.0, common shift 2.5, common-mode difference 1.5,
+       residual 1.5, gain error 1.0 and ramp step 2.0 mV. The ramp prints the common shift and
+       the gain error, and the cm_difference rows take 1.5 mV of threshold.
+     - threshold_error with common_shift_mv and gain_error_mv; cm_difference rows
+     - Measured. The ramp prints common_shift_mv and gain_error_mv, and the cm_difference rows
+       are set at 1.15 mV from the measured 1.30 mV per mV (doc/runs.rst). The common shift at
+       ss_cold (8.9 mV) and the gain error at ff_hot (4.5 mV) exceed their terms while the sum
+       stays within the threshold row.
+   * - R32
+     - At a high integration gain only the two high devices of comparator 1 set its offset, each
+       with a weight of 2, which gives 3.6 mV in all with 12 um2 devices.
+     - moderate
+     - Input and reference devices near 16 um2, the larger C2 paid for by a smaller
+       compensation in the filter's slow root.
+     - offset_sigma at comparator 1; refnet slow root at ss_cold
+     - Open. The input and reference devices are unchanged at 12 um2.
+   * - R33
+     - Gateboost, if built, would move only the reference gates to its rail, leaving the mirror
+       gates with a 200 ps root at ss_cold and four paths that no longer match.
+     - moderate
+     - The mirror gates take the same rail as the reference gates, and gateboost is sized for
+       sixty gates.
+     - make refnet-gate on both gate sets; input_network at ss_cold
+     - Noted in the plan. Gateboost is not built, and the mirror gates take the reference
+       gates' rail (vdd).
 
 Gateboost
 ---------

@@ -279,6 +279,24 @@ Thresholds pulled towards mid-scale
    comparator now has compensation of the input's type and length on every input, driven by
    clkc, and the ramp's threshold error is 0.65, 0.35 and 0.55 LSB at tt, ss_cold and ff_hot.
 
+Late decisions at the word register's instant (open)
+   With the capture on the next rising edge the benches read q where the encoder's word
+   register needs it, 302 ps before that edge at the slow corner. A small-overdrive decision at
+   ss_cold settles after that instant: the ramp shows one non-monotone word and the sine several
+   (signoff/pending), with q still between 20% and 80% of the supply. The comparator parts its
+   latch outputs for 4 mV 480 ps after clkd rises at ss_cold, against 450 ps in the decision
+   budget, and q follows 142 to 227 ps later (comparator_decision). Three changes were measured:
+
+   - The first encoder with the vote ahead of the word register (lead 302 ps): ramp at ss_cold
+     1 word with q at 2.9 fF, 3 words with the encoder pin's 6.1 fF; sine at ss_cold 6 and 11.
+   - The word register at the pins with the vote behind it, which leads the edge by only 83 to
+     127 ps, missed setup at slow by 0.024 to 0.31 ns in every flow run (doc/encoder_flow.rst).
+   - A set NAND of 2 um in the SR latch (kept) cleared a late word at tt at zero overdrive, and
+     left 1 ramp word at ss_cold.
+
+   The remedy is the faster decision at ss_cold that the comparator's integration redesign must
+   bring (parted by 450 ps at every corner).
+
 Power over the limit (open)
    The sine bench draws 18.1 mW at tt, 19.1 mW with the encoder's budget, against 14 mW. The
    clock buffer with the tails and dummies takes about 7.5 mW, because every dummy's channel
