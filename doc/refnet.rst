@@ -440,14 +440,13 @@ stability bench at tt gives the same phase margins on the extracted netlist as o
 Status
 ------
 
-- R2 is at least 5.33 R1 at typical and 3.55 R1 at ff_hot, so both ratio rules hold.
-- The slow root holds at tt (125 ps with the clock low, 144 ps high) and ff_hot (101 ps, 116 ps).
-- The slow root does not hold at ss_cold on any measured tap but tap 15. It reaches 208 ps on tap
-  4 with the clock low and 240 ps with it high, against 150 ps. At 208 ps the reset kick decays by
-  e^-2.4 before the next edge. Within this gate the root and the typical ratio trade against each
-  other, as shown under gate sizing.
-- R1 includes only the 5 ohm stand-in. The buffer's output impedance near 1 GHz will raise R1 at
-  tap 8 and lower R2/R1 there, so both benches must be rerun on the buffer once it works.
-- The tap wire, well and route loads are estimates until the layout is extracted.
-- The kickback bench on the whole converter, which judges the residual itself, has not been run
-  on this network, and neither has any mismatch or layout run.
+- The gate ratio rows hold on the extracted netlist: R2/R1 at tap 8 is 3.16 at tt and 2.10 at
+  ff_hot (signoff/refnet.toml).
+- The slow root misses 150 ps at ss_cold, 157.7 ps on tap 4 with the clock low
+  (``make refnet-gate``), and stands in signoff/pending as refnet_slow_root.
+- The mirror gates are drawn and LVS matched, and each signal-side net extracts within 1.1 fF of
+  its reference-side net. Every whole-converter testbench uses this extracted netlist.
+- The n-wells are not extracted, so the taps and the bus each lack about 10 fF of well junction
+  per gate.
+- The cell is 5807 um2 against the 4500 um2 target, because each row's four mirror devices sit
+  side by side in wells of their own.

@@ -50,7 +50,7 @@ ss_bcs_cold   48.2       -69.3      487        480        159     8.66    0.45
 ============= ========== ========== ========== ========== ======= ======= ========
 
 The trip points are comparator 1's offset from its ideal threshold on the block testbench, and
-the decision is for 4 mV of overdrive against the 310 ps capture budget. At ss_hot_low the
+the decision is for 4 mV of overdrive, measured before the capture moved to the next rising edge (the 310 ps budget of that time). At ss_hot_low the
 falling decision did not come within the testbench's 2 ns window, so it printed no figure. The
 lag of clkc behind clkd ranges from 64 to 169 ps over the crossings, and on the block testbench
 at tt a change of 15 ps in that lag moves comparator 1's trip by tens of mV. These misses are listed in signoff/pending under

@@ -59,74 +59,67 @@ the behavioural model in doc/model.rst, and the whole quantizer in the datasheet
 
 The table below is printed by `python3 doc/results_table.py build/signoff/quantizer/spec/values.csv`
 from the `signoff run signoff/quantizer.toml` of `.ci/run` on a clean clone, 2026-12-21, on the
-circuits, RTL and model of commit 585a29f, before refnet's mirror gates were drawn. Every
-transistor figure comes from ngspice on the schematics of refbuf, comparator
-and clkbuf with refnet as its extracted layout (capacitance only), offset_sigma from 30
-fixed-seed mismatch samples, the model rows from the behavioural model characterised in the same
-run, logic_bench from Icarus and the flow rows from the routed encoder. The verdict is SIGNOFF
-OPEN: every row that fails is on the pending list with its reason. The power row adds the routed
-encoder's 4.36 mW at typical (rtl/encoder_power.txt) to the 23.8 mW measured on the sine bench. Of
-the measured power the reference buffer with its ladder takes 4.1 mW, the clock buffer 11.1 mW and
-each comparator 0.57 mW (block testbenches, doc/refbuf.rst and doc/comparator.rst).
+circuits, RTL and model of commit ec2eb67. Every transistor figure comes from ngspice on the
+schematics of refbuf, comparator and clkbuf with refnet, mirror gates included, as its extracted
+layout (capacitance only). offset_sigma comes from 30 fixed-seed mismatch samples, the model rows
+from the behavioural model characterised in the same run, logic_bench from Icarus and the flow
+rows from the routed encoder. The verdict is SIGNOFF OPEN: every row that fails is on the pending
+list with its reason. Every testbench reads q 302 ps before the next rising edge of clkd, where
+the encoder's word register needs it at the slow corner.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| cm_difference | <= 2.9 | mV | 2.361 | 2.656 | 8.402 | kickback | schematic, extracted refnet |
-| cm_difference_integration | <= 2.9 | mV | 10.73 | 5.445 | 22.21 | kickback | schematic, extracted refnet |
-| kickback_residual_tt | <= 4 | mV | 2.106 |  |  | kickback | schematic, extracted refnet |
-| comparator_trip_tt | >= -12 and <= 12 | mV | -3.156 |  |  | trip | schematic, one comparator |
-| model_residual | <= 4 | mV | 0.392 |  |  | model | model, from block runs with extracted refnet |
+| input_gate_gain | >= 0.9 |  | 0.9745 | 0.937 | 0.9855 | input_network | schematic, extracted refnet |
+| cm_difference | <= 1.15 | mV | 1.028 | 1.236 | 5.084 | kickback | schematic, extracted refnet |
+| cm_difference_integration | <= 1.15 | mV | 3.272 | 3.299 | 7.879 | kickback | schematic, extracted refnet |
+| kickback_residual_tt | <= 4 | mV | 2.198 |  |  | kickback | schematic, extracted refnet |
+| comparator_trip_tt | >= -12 and <= 12 | mV | -0.8438 |  |  | trip | schematic, one comparator |
+| model_residual | <= 4 | mV | 0.3913 |  |  | model | model, from block runs with extracted refnet |
 | function_tt | >= 16 |  | 16 |  |  | ramp | schematic, extracted refnet |
 | monotone_tt | <= 0 |  | 0 |  |  | ramp | schematic, extracted refnet |
 | function | >= 16 |  | 16 | 16 | 16 | ramp | schematic, extracted refnet |
-| monotone | <= 0 |  | 0 | 0 | 9 | ramp | schematic, extracted refnet |
-| sine_function | >= 16 |  | 12 | 14 | 16 | sine | schematic, extracted refnet |
-| sine_monotone | <= 0 |  | 54 | 0 | 6 | sine | schematic, extracted refnet |
-| threshold_error | <= 0.3 | LSB | 0.65 | 0.35 | 0.55 | ramp | schematic, extracted refnet |
-| kickback_residual | <= 4 | mV | 2.106 | 4.647 | 1.46 | kickback | schematic, extracted refnet |
-| offset_sigma | <= 4 | mV | 8.519 |  |  | offset | schematic, one comparator, 30 fixed-seed mismatch samples |
+| monotone | <= 0 |  | 0 | 1 | 0 | ramp | schematic, extracted refnet |
+| sine_function | >= 16 |  | 16 | 16 | 16 | sine | schematic, extracted refnet |
+| sine_monotone | <= 0 |  | 0 | 6 | 0 | sine | schematic, extracted refnet |
+| threshold_error | <= 0.3 | LSB | 0.05 | 0.25 | 0.15 | ramp | schematic, extracted refnet |
+| kickback_residual | <= 4 | mV | 2.198 | 4.28 | 1.418 | kickback | schematic, extracted refnet |
+| offset_sigma | <= 4 | mV | 8.528 |  |  | offset | schematic, one comparator, 30 fixed-seed mismatch samples |
 | ref_span | >= 315.2 and <= 324.8 | mV | 320.2 | 320.1 | 320 | kickback | schematic, extracted refnet |
 | ref_cm | >= 690 and <= 710 | mV | 699.6 | 700.8 | 698.2 | kickback | schematic, extracted refnet |
 | pm_diff | >= 55 | deg | 72.46 | 72.53 | 73.64 | stability | schematic, extracted refnet |
 | pm_cm | >= 50 | deg | 59.11 | 63 | 56.52 | stability | schematic, extracted refnet |
 | startup | <= 2000 | ns | 866.7 | 853.9 | 886.4 | startup | schematic, extracted refnet |
-| power | <= 14 | mW | 28.14 |  |  | sine | schematic, extracted refnet, plus the routed encoder at typical |
-| model_agreement | <= 25 | % | 10.94 |  |  | model | model, from block runs with extracted refnet |
+| power | <= 14 | mW | 26.27 |  |  | sine | schematic, extracted refnet, plus the routed encoder at typical |
+| model_agreement | <= 25 | % | 12.67 |  |  | model | model, from block runs with extracted refnet |
 | logic_bench | <= 0 |  | 0 |  |  | logic | RTL in Icarus |
-| logic_slack | >= 0 | ns | 0.0013 |  |  | flow | routed encoder, OpenROAD |
+| logic_slack | >= 0 | ns | 0.0167 |  |  | flow | routed encoder, OpenROAD |
 | logic_route | <= 0 |  | 0 |  |  | flow | routed encoder, OpenROAD |
-| kickback_vs_mim (stretch) | <= 0.5 |  | 1.744 |  |  | kick_compare | schematic, extracted refnet against a schematic MIM ladder |
+| kickback_vs_mim (stretch) | <= 0.5 |  | 1.749 |  |  | kick_compare | schematic, extracted refnet against a schematic MIM ladder |
 | sndr (stretch) | >= 24 | dB | 25.33 |  |  | model | model, from block runs with extracted refnet |
+
+The power row adds the routed encoder's 2.31 mW at typical (rtl/encoder_power.txt) to the
+24.0 mW measured on the sine bench. Of the measured power the reference buffer with its ladder
+takes 4.1 mW, the clock buffer 11.1 mW and each comparator 0.57 mW (block testbenches,
+doc/refbuf.rst and doc/comparator.rst). The ramp's thresholds have a common shift of 1.7, 8.9 and
+1.5 mV and a gain error of 0.7, -1.0 and -4.5 mV at comparators 1 and 15 (tt, ss_cold, ff_hot),
+read on its 4 mV steps. The sine's 50 ohm source of 0.43 V puts a fitted 330 to 332 mV
+differential peak on the bus and 313 to 326 mV at comparator 1's signal pins.
 
 The stretch row kickback_vs_mim comes from the kick_compare bench, which runs the kickback bench on
 refnet and on a schematic ladder whose fifteen 357 fF MIMs take refnet's drawn area less its mirror
 gates, with the reference pins wired straight to the taps and the same thirty mirror gates as
-schematic devices (cells/refnet_mim.spice). In the table's run, before the mirror gates, the
-residual at tt was 2.11 mV on refnet and 1.21 mV on the MIM ladder, a ratio of 1.74 against 0.5.
-The project rows comparator_trip_tt, kickback_residual_tt and model_residual hold at typical what
-their specification rows cannot yet hold at every corner, and they carry the planted circuit
-faults. All four faults of signoff/quantizer.toml were caught in
-the same run (bubble_neighbour by logic_bench, gate_pmos_on_vdd by kickback_residual_tt and by
-model_residual, input_minimum_length by comparator_trip_tt).
+schematic devices (cells/refnet_mim.spice). The project rows comparator_trip_tt,
+kickback_residual_tt and model_residual hold at typical what their specification rows cannot yet
+hold at every corner, and they carry the planted circuit faults. input_gate_gain holds the gain
+from the bus to the comparators' signal pins at 484 MHz. All four faults of
+signoff/quantizer.toml were caught in the same run (bubble_neighbour by logic_bench,
+gate_pmos_on_vdd by kickback_residual_tt and by model_residual, input_minimum_length by
+comparator_trip_tt).
 
 signoff/refnet.toml, the drawn reference network on its own, passes: DRC clean, LVS matched, and
 its gate ratio rows (R2 at least three times R1 at tt and twice at every corner, tap 8) at 3.16 at
 tt and 2.10 at ff_hot on the extracted netlist. The planted missing via between a tap and its MIM
 plate is caught by LVS.
-
-With the mirror gates drawn, only the kickback, model, kick_compare and stability benches have
-been rerun, at tt, each with `signoff sim signoff/quantizer.toml BENCH --corner tt` on the commit
-that carries this paragraph.
-On the schematics with extracted refnet the kickback bench gave a residual of 2.20 mV (comparator
-13), cm_difference 2.19 mV, cm_difference_integration 7.97 mV, ref_span 320.2 mV and ref_cm
-699.6 mV, against 2.11, 2.36, 10.73, 320.2 and 699.6 mV in the table. The model bench gave
-model_residual 0.39 mV, model_agreement 12.8% and sndr 25.33 dB. The kick_compare bench gave
-2.20 mV on refnet and 1.26 mV on the MIM ladder, a ratio of 1.75, and the stability bench pm_diff
-72.46 and pm_cm 59.11 degrees, as in the table. With gate_pmos_on_vdd applied to a copy of the
-tree, the kickback residual at tt rose to 11.3 mV and the model's to 4.47 mV, so both of its rows
-still catch it. Every other row and corner is still the table's, from before the
-mirror gates. The common-mode difference rows are still read against the input bus, not at the
-comparators' signal pins behind the mirror gates.
 
 ## Tools
 
@@ -146,7 +139,8 @@ make          # netlists, then the ramp at tt, printing codes and thresholds
 make check    # signoff run on every configuration in signoff/, then the tests
 ```
 
-`make sim BENCH=kickback CORNER=ss_cold` runs one bench at one corner. `make layout` draws refnet
+`make sim BENCH=kickback CORNER=ss_cold` runs one bench at one corner, and `make sim
+BENCH=input_network` gives the input network's admittance and gain at 484 MHz. `make layout` draws refnet
 in Magic, and `signoff run signoff/refnet.toml` checks it (DRC, LVS, extraction and its own
 rows). `make refnet-gate` runs the gate characterisation at tt, ss_cold and ff_hot
 (doc/refnet.rst). `make flow` takes the encoder through the OpenROAD flow and prints its slack,

@@ -8,8 +8,10 @@ on-resistance (R2), the tap's source resistance and capacitance (R1, C1) and the
 input capacitance (C2) form a CRC filter. It is a second-order low-pass from ladder to comparator
 and a first-order path back for comparator kickback, with the DC division R1 / (R1 + R2). Fifteen
 four-input StrongARM comparators with charge compensation on every input compare the input with
-their references on the rising clock edge, and a synthesised encoder removes single bubbles and
-registers the 4-bit code on the falling edge.
+their references on the rising clock edge. Each signal input reaches its comparator through a
+mirror gate of the reference gates' devices, drawn beside them, so all four inputs see the same
+series impedance. A synthesised encoder takes the thermometer on the rising edge that starts the
+next evaluation, removes single bubbles and registers the 4-bit code one period later.
 
 The blocks are described in doc/refbuf.rst, doc/refnet.rst, doc/comparator.rst,
 doc/encoder.rst, doc/encoder_flow.rst and doc/model.rst.
@@ -26,7 +28,7 @@ doc/encoder.rst, doc/encoder_flow.rst and doc/model.rst.
 | clkd | out | Buffered clock for the encoder |
 | q1 ... q15 | out | Thermometer, q_k high when vinp - vinn exceeds (k - 8) x 40 mV |
 | rst_n | in | Encoder reset, active low, asynchronous |
-| code[3:0] | out | Encoder output, registered on the falling edge of clkd, two periods after capture |
+| code[3:0] | out | Encoder output, registered on the rising edge of clkd, one period after the word |
 
 ## Supply and bias
 
@@ -107,8 +109,10 @@ refnet).
 ## Area
 
 refnet, drawn in Magic and extracted with its thirty mirror gates, is 43.48 x 133.56 um,
-5807 um2, against a target of 4500 um2 (`refnet.area_um2` of `signoff run signoff/refnet.toml`). The routed encoder occupies a
-130 x 130 um die with 3843 um2 of cells (doc/encoder_flow.rst). The buffer, comparators and clock
+5807 um2, against a target of 4500 um2 (`refnet.area_um2` of `signoff run signoff/refnet.toml`).
+The four mirror devices of each row need 9.8 um of width side by side, because their wells sit on
+vinp and vinn and cannot be shared with the taps' wells. The routed encoder occupies a 100 x 100 um
+die with 1811 um2 of cells (doc/encoder_flow.rst). The buffer, comparators and clock
 buffer are not drawn.
 
 ![refnet layout, extracted in CI](refnet_layout.png)
@@ -128,18 +132,35 @@ Total power at tt on the near-Nyquist sine is 28.1 mW against the 14 mW limit (p
 The block figures come from separate testbenches, so they do not add exactly to the sine bench's
 23.8 mW.
 
+## Input network
+
+The sixty gates and fifteen comparators load the input bus, so the pins are not a 50 ohm
+termination. The table gives the differential admittance at the pins at 484 MHz as a parallel R
+and C, the gain from the bus to the comparators' signal pins, and the open-circuit peak that a
+50 ohm source per side needs for a 0.33 V differential peak on the bus (input_network bench,
+schematic with extracted refnet, worse of clock low and high).
+
+| Corner | R diff | C diff | Pins/bus | Source for 0.33 V |
+|---|---|---|---|---|
+| tt | 0.91 kohm | 2.1 pF | 0.974 | 0.425 V |
+| ss_cold | 0.64 kohm | 1.8 pF | 0.937 | 0.422 V |
+| ff_hot | 1.18 kohm | 2.2 pF | 0.985 | 0.423 V |
+
+The sine bench drives 0.43 V and fits 330 to 332 mV on the bus and 313 to 326 mV at
+comparator 1's pins over the three corners. The mirror PMOS n-wells on the bus are not extracted
+(about 150 fF a side), so a driver should allow a few percent more.
+
 ## Integration notes
 
-- Clock. The comparators evaluate while clk is high and reset while it is low. The decision must
-  be valid at the capture instant, 310 ps after the rising edge of clkd, and the encoder takes
-  the thermometer on the falling edge. Its flow constrains the thermometer to arrive 350 ps after
-  the rising edge. The clock pin should see a 50 ohm source with edges near 30 ps.
-- Capture. The encoder's code appears two falling edges after the thermometer is captured, and
-  is timed to be taken by the next stage on the following falling edge with 0.2 ns of setup.
+- Clock. The comparators evaluate while clk is high and reset while it is low, and each q holds
+  from its decision to the next. The encoder's word register takes the thermometer on the next
+  rising edge of clkd and needs it settled 302 ps before that edge at the slow corner, which is
+  where every testbench reads q. The clock pin should see a 50 ohm source with edges near 30 ps.
+- Encoder. The code appears on the rising edge one period after the word register, and is timed
+  for the next stage to take it on the following rising edge with 0.2 ns of setup. Each therm pin
+  has an input buffer and takes 4.7 to 6.1 fF with its wire.
 - Input. The benches drive each input from 50 ohm with 100 fF of wire plus 40 fF of route on the
-  top level. The fifteen comparators load the bus with about 2.7 pF, so the input source must
-  hold its impedance near 50 ohm up to Nyquist. The input bus's slow root at ss_cold is 116 to
-  125 ps (doc/runs.rst).
+  top level. Full scale is defined on the bus, behind the source (see Input network).
 - Reference. vrefp_in and vrefn_in are driven from 50 ohm in the benches. The buffer's inverting
   configuration sets its input common mode at 0.70 V. Its 20 kohm input resistor and the 100 kohm
   divider that senses the reference midpoint draw about 10 uA from each reference input.
