@@ -105,3 +105,35 @@ difference between the pairs 1.5 mV, so that difference may be 1.5 / 1.30 = 1.15
 the limit of the project's cm_difference rows. Interpolated to 0.70 V, the static thresholds sit
 1.1 mV (comparator 1) and 1.7 mV (comparator 15) outside their ideal values. Without the mirror
 gates the same testbench found them about 19 mV outside, at 1.10 and 1.13 mV per mV.
+
+Simulation step limits
+----------------------
+
+The clocked testbenches take about 250 accepted points a nanosecond (ramp at tt). The 5 ps step
+limit binds for about half of each clock period, and the truncation error holds the step under
+5 ps for about 300 ps after each rising and each falling edge of the clock, not only at the
+edges of clkc. With the clock held and a 100 ps limit the same circuit takes about 28 points a
+nanosecond. These runs were made by hand on copies of the decks at tt.
+
+The ramp, sine, offset and trip decks keep their settings, because their words move with the
+numerics:
+
+- On a 36 ns ramp from +200 mV, the deck's settings keep the references of comparators 3 and 13
+  to 15 within 40 uV of a run limited to 1 ps. A 20 ps limit moved them by up to 0.17 mV and
+  flipped comparator 15 at 304 mV.
+- On the whole tt ramp a ten times looser truncation error (trtol=70) moved four thresholds by
+  one 4 mV step, and method trap, with a fifth fewer iterations, moved threshold 11 by one step.
+- Comparator 1's nominal offset is 2.72 mV with a 1 ps or 0.5 ps limit, 2.59 mV with the deck's
+  2 ps and 2.34 mV with 5 ps.
+
+The other decks are set for what they read:
+
+- startup reads 1 ns averages against windows of several mV, so it runs with trtol=70 and keeps
+  its 1 ns limit, which the averages need. Its figures did not move at tt and ff_hot, and the
+  short ramp's moved from 25.2 to 25.0 ns at ss_cold.
+- kickback limits its held run to 50 ps, and every operating point starts with source stepping
+  (gminsteps=0), where gmin stepping failed at tt and ss_cold. No comparator's residual or
+  common-mode figure moved by more than 15 uV at the three corners.
+- stability starts its operating points with source stepping, with its figures unchanged.
+- model limits its kick-current run to 2 ps (1 ps before) and its converter's held run to 50 ps.
+  At tt the agreement moved from 10.94% to 10.82% and the residual by 0.7 uV.

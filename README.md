@@ -182,67 +182,32 @@ the signal side 16.81 um, because its four devices sit side by side and the well
 
 ## Run times
 
-CI must stay within 120 CPU-minutes. The table gives each bench's CPU time (user and system time
-of its ngspice runs, one thread each) from `/usr/bin/time signoff sim signoff/quantizer.toml BENCH
---corner CORNER` on the decks of this commit, or from the same deck run by hand with the kit's
-.spiceinit where a corner was timed that way. The machine was shared with other simulations, and
-an unchanged deck timed on different occasions differed by up to 1.7 times (trip at tt, 13.6 s and
-22.7 s), so each figure is good to about a third. The last column multiplies each bench by its
-runs in CI, faults included.
+CI must stay within 120 CPU-minutes, whatever the number of cores. `.ci/run` on a clean clone
+of commit ec2eb67, with `signoff run` taking all eight cores of this machine, took 49 minutes
+and 313 CPU-minutes (user and system time of `/usr/bin/time -v .ci/run`, every child included).
+The table gives each bench's time in that run, read from its run folders, and its CPU time
+alone (user and system time of one `signoff sim` on an otherwise quiet machine, one ngspice
+thread, good to about a third).
 
-| bench | simulated | tt | ss_cold | ff_hot | runs in CI | CI, min |
-|---|---|---|---|---|---|---|
-| ramp | 170 ns | 6.5 min | 5.6 min | 9.5 min | three corners | 21.6 |
-| offset | one sample, twelve 2 ns steps | 0.4 min | | | 30 samples at tt | 12.0 |
-| sine | 74 ns | 3.0 min | 3.3 min | 5.0 min | three corners | 11.3 |
-| startup | 2.15 us and 12.05 us (100 ns and 10 us supply ramps, each then 50 clocked periods) | 3.2 min | 3.4 min | 4.6 min | three corners | 11.2 |
-| kickback | 2 x 30 ns (held and clocked) | 1.5 min | 1.5 min | 2.5 min | three corners, and tt for gate_pmos_on_vdd | 7.1 |
-| model | 30 pin .ac runs, 8 ns of kick currents, 6 ns and 16 ns of the whole converter, .noise | 2.2 min | | | tt, and tt for gate_pmos_on_vdd_model | 4.3 |
-| kick_compare | the kickback bench on refnet and on the MIM ladder, side by side | 2.4 min | | | tt | 2.4 |
-| flow | the encoder through ORFS, timing at two corners, power | | | | once | 2.4 |
-| stability | .ac, differential and common mode | 17 s | 28 s | 16 s | three corners | 1.0 |
-| trip | twelve 2 ns steps | 14 to 23 s | | | tt, and tt for input_minimum_length | 0.8 |
-| logic | Icarus, 1282 words and the reset test | 5 s | | | once, and once for bubble_neighbour | 0.2 |
-| sum | | | | | | 74.4 |
+| bench | simulated | in CI, per corner | alone, per corner | runs in CI |
+|---|---|---|---|---|
+| ramp | 170 ns | 34 to 41 min | 5.6 to 9.5 min | three corners |
+| startup | 2.15 us and 12.05 us (100 ns and 10 us supply ramps, each then 50 clocked periods) | 17 to 18 min | 3.2 to 4.6 min | three corners |
+| sine | 74 ns | 15 to 18 min | 3.0 to 5.0 min | three corners |
+| offset | one sample, twelve 2.1 ns steps | 1.2 min | 0.4 min | 30 samples at tt |
+| kickback | 2 x 30 ns (held and clocked) | 7 to 8 min | 1.5 to 2.5 min | three corners, and tt for gate_pmos_on_vdd |
+| kick_compare | the kickback bench on refnet and on the MIM ladder | 8.8 min | 2.4 min | tt |
+| model | 30 pin .ac runs, 8 ns of kick currents, 6 ns and 16 ns of the whole converter, .noise | 8.1 min | 2.2 min | tt, and tt for gate_pmos_on_vdd_model |
+| flow | the encoder through ORFS, timing at two corners, power | 2.0 min | | once |
+| input_network | .ac at 484 MHz, clock low and high | 0.4 to 1.4 min | | three corners |
+| stability | .ac, differential and common mode | 0.4 to 0.8 min | 17 to 28 s | three corners |
+| trip | twelve 2.1 ns steps | 0.6 min | 14 to 23 s | tt, and tt for input_minimum_length |
+| logic | Icarus, 1282 words and the reset test | 5 s | 5 s | once, and once for bubble_neighbour |
 
-The flow was not timed here, and its row is its wall time in an earlier CI run. The refnet
-configuration (DRC, LVS, extraction and its .ac bench) is not in the table.
+The specification rows took 41 minutes of the run, the faults 7 and refnet's configuration
+under one. Each whole-converter deck ran three to four times longer in the eight-job run than
+alone, while eight copies of the small trip deck ran as fast as one, so the large decks are held
+back by the memory they share rather than by the cores. The sum of the benches alone is about 75
+CPU-minutes (about 90 before the start-up, kickback, stability and model decks were given the
+step limits and tolerances that their figures allow, doc/runs.rst).
 
-The clocked benches take about 250 accepted points a nanosecond (the ramp at tt). The 5 ps step
-limit binds for about half of each clock period, and the truncation error holds the step under
-5 ps for the rest. Lifting the limit to 20 ps saves only a tenth of the points, because the
-truncation error keeps the step near 4 ps for about 300 ps after each rising and each falling
-clock edge, not only at the compensation clock's edges. With the clock held and a 100 ps limit, the same circuit
-takes about 28 points a nanosecond. Both limits matter for the ramp's words. On a 36 ns ramp from
-+200 mV at tt, the deck's settings keep the reference at comparators 3 and 13 to 15 within 40 uV
-of a run limited to 1 ps at every evaluating edge, a 20 ps limit moves it by up to 0.17 mV and
-flips comparator 15 at 304 mV, and on the whole tt ramp a ten times looser truncation error
-(trtol=70) moves four thresholds by one 4 mV step. Method trap with the same tolerances stays
-within 7 uV of the 1 ps run there with a fifth fewer iterations, and still moves threshold 11 of
-the tt ramp by one step. Comparator 11 trips within tens of uV of the 132 mV level, and its
-decision there differs between the 5 ps and the 1 ps run too (on a 20 ns ramp from +100 mV). The
-offset bench is held by its 2 ps limit in the same way: comparator 1's nominal offset is 2.72 mV
-at 1 ps and 0.5 ps, 2.59 mV at 2 ps and 2.34 mV at 5 ps. The ramp, sine, offset and trip decks
-are therefore unchanged.
-
-The other benches read figures that do not need this, and their decks are set for what they read:
-
-- startup reads 1 ns averages of the ladder against windows of several mV, so it runs with
-  trtol=70 and keeps its 1 ns step limit, which the averages need (a 10 ns limit moved the long
-  ramp's figure by 4.3 ns). Its figures are unchanged at tt (866.7 ns and 17.95 ns) and ff_hot
-  (886.4 ns and 13.5 ns), and at ss_cold the short ramp's moves from 25.2 ns to 25.0 ns.
-- kickback limits its held run to 50 ps instead of 5 ps, and every converter operating point
-  starts with source stepping (gminsteps=0), where gmin stepping failed at tt and ss_cold before
-  source stepping converged. The residual moves by 1.4 uV at tt, 1.1 uV at ss_cold and 1.3 uV at
-  ff_hot, and no comparator's residual or common-mode figure by more than 15 uV. The worst
-  comparator at tt changes from 13 to 3, whose residuals differ by 0.3 uV.
-- stability starts its five operating points with source stepping, and its figures are unchanged
-  at tt, ss_cold and ff_hot.
-- model limits its kick-current run to 2 ps instead of 1 ps, and its converter's held run to
-  50 ps with source stepping. At tt the agreement moves from 10.94% to 10.82%, the model peak by
-  0.05 mV and the residual by 0.7 uV.
-
-The decks before these changes took about 91 CPU-minutes on the same terms. A clean-clone CI of
-those decks took 229 CPU-minutes with eight jobs on eight cores, where each bench ran two to four
-times longer than it does here (the ramp 27 minutes against 6.5). The sum above therefore holds
-for benches run one or two at a time, and CI with eight jobs may still take about 190.
