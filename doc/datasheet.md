@@ -39,50 +39,52 @@ within the startup row's time with supply ramps of 100 ns and 10 us (doc/refbuf.
 ## Performance
 
 Every row of the specification, and the project's own rows, from the `signoff run
-signoff/quantizer.toml` of `.ci/run` on a clean clone, 2026-12-21, at the commit of this
-datasheet. Transistor figures are
+signoff/quantizer.toml` of `.ci/run` on a clean clone of commit ec2eb67, 2026-12-21. Transistor figures are
 ngspice on the schematics of refbuf, comparator and clkbuf with refnet as its extracted layout
 (capacitance only). The verdict is SIGNOFF OPEN: the rows that fail are listed, with their
 reasons and attempts, in signoff/pending and doc/failures.rst.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| cm_difference | <= 2.9 | mV | 2.361 | 2.656 | 8.402 | kickback | schematic, extracted refnet |
-| cm_difference_integration | <= 2.9 | mV | 10.73 | 5.445 | 22.21 | kickback | schematic, extracted refnet |
-| kickback_residual_tt | <= 4 | mV | 2.106 |  |  | kickback | schematic, extracted refnet |
-| comparator_trip_tt | >= -12 and <= 12 | mV | -3.156 |  |  | trip | schematic, one comparator |
-| model_residual | <= 4 | mV | 0.392 |  |  | model | model, from block runs with extracted refnet |
+| input_gate_gain | >= 0.9 |  | 0.9745 | 0.937 | 0.9855 | input_network | schematic, extracted refnet |
+| cm_difference | <= 1.15 | mV | 1.028 | 1.236 | 5.084 | kickback | schematic, extracted refnet |
+| cm_difference_integration | <= 1.15 | mV | 3.272 | 3.299 | 7.879 | kickback | schematic, extracted refnet |
+| kickback_residual_tt | <= 4 | mV | 2.198 |  |  | kickback | schematic, extracted refnet |
+| comparator_trip_tt | >= -12 and <= 12 | mV | -0.8438 |  |  | trip | schematic, one comparator |
+| model_residual | <= 4 | mV | 0.3913 |  |  | model | model, from block runs with extracted refnet |
 | function_tt | >= 16 |  | 16 |  |  | ramp | schematic, extracted refnet |
 | monotone_tt | <= 0 |  | 0 |  |  | ramp | schematic, extracted refnet |
 | function | >= 16 |  | 16 | 16 | 16 | ramp | schematic, extracted refnet |
-| monotone | <= 0 |  | 0 | 0 | 9 | ramp | schematic, extracted refnet |
-| sine_function | >= 16 |  | 12 | 14 | 16 | sine | schematic, extracted refnet |
-| sine_monotone | <= 0 |  | 54 | 0 | 6 | sine | schematic, extracted refnet |
-| threshold_error | <= 0.3 | LSB | 0.65 | 0.35 | 0.55 | ramp | schematic, extracted refnet |
-| kickback_residual | <= 4 | mV | 2.106 | 4.647 | 1.46 | kickback | schematic, extracted refnet |
-| offset_sigma | <= 4 | mV | 8.519 |  |  | offset | schematic, one comparator, 30 fixed-seed mismatch samples |
+| monotone | <= 0 |  | 0 | 1 | 0 | ramp | schematic, extracted refnet |
+| sine_function | >= 16 |  | 16 | 16 | 16 | sine | schematic, extracted refnet |
+| sine_monotone | <= 0 |  | 0 | 6 | 0 | sine | schematic, extracted refnet |
+| threshold_error | <= 0.3 | LSB | 0.05 | 0.25 | 0.15 | ramp | schematic, extracted refnet |
+| kickback_residual | <= 4 | mV | 2.198 | 4.28 | 1.418 | kickback | schematic, extracted refnet |
+| offset_sigma | <= 4 | mV | 8.528 |  |  | offset | schematic, one comparator, 30 fixed-seed mismatch samples |
 | ref_span | >= 315.2 and <= 324.8 | mV | 320.2 | 320.1 | 320 | kickback | schematic, extracted refnet |
 | ref_cm | >= 690 and <= 710 | mV | 699.6 | 700.8 | 698.2 | kickback | schematic, extracted refnet |
 | pm_diff | >= 55 | deg | 72.46 | 72.53 | 73.64 | stability | schematic, extracted refnet |
 | pm_cm | >= 50 | deg | 59.11 | 63 | 56.52 | stability | schematic, extracted refnet |
 | startup | <= 2000 | ns | 866.7 | 853.9 | 886.4 | startup | schematic, extracted refnet |
-| power | <= 14 | mW | 28.14 |  |  | sine | schematic, extracted refnet, plus the routed encoder at typical |
-| model_agreement | <= 25 | % | 10.94 |  |  | model | model, from block runs with extracted refnet |
+| power | <= 14 | mW | 26.27 |  |  | sine | schematic, extracted refnet, plus the routed encoder at typical |
+| model_agreement | <= 25 | % | 12.67 |  |  | model | model, from block runs with extracted refnet |
 | logic_bench | <= 0 |  | 0 |  |  | logic | RTL in Icarus |
-| logic_slack | >= 0 | ns | 0.0013 |  |  | flow | routed encoder, OpenROAD |
+| logic_slack | >= 0 | ns | 0.0167 |  |  | flow | routed encoder, OpenROAD |
 | logic_route | <= 0 |  | 0 |  |  | flow | routed encoder, OpenROAD |
-| kickback_vs_mim (stretch) | <= 0.5 |  | 1.744 |  |  | kick_compare | schematic, extracted refnet against a schematic MIM ladder |
+| kickback_vs_mim (stretch) | <= 0.5 |  | 1.749 |  |  | kick_compare | schematic, extracted refnet against a schematic MIM ladder |
 | sndr (stretch) | >= 24 | dB | 25.33 |  |  | model | model, from block runs with extracted refnet |
 
-The stretch row kickback_vs_mim compares the residual on refnet, 2.11 mV at tt, with 1.21 mV on a
+The stretch row kickback_vs_mim compares the residual on refnet, 2.20 mV at tt, with 1.26 mV on a
 schematic MIM-decoupled ladder of equal area (kick_compare bench).
 
-The rows met at every corner are the ramp's function, the reference span and common mode, both
-phase margins, start-up, the model's agreement and the encoder's bench, slack and routing. The
-comparator is the open block: its 4 mV decision takes about 400 ps at tt against the 310 ps
-capture instant and more at ss_cold, its offset sigma is 8.52 mV at comparator 1, its
-compensation does not balance each edge to a thirtieth, and the quantizer draws 28.1 mW against
-14 mW. doc/comparator_attempts.rst records the attempts and the causes found.
+The rows met at every corner are the ramp's function and threshold error, the sine's codes, the
+reference span and common mode, both phase margins, start-up, the input network's gain, the
+model's agreement and the encoder's bench, slack and routing. The comparator is the open block.
+At ss_cold a small-overdrive decision settles after the encoder's capture instant, which leaves
+one non-monotone ramp word and six sine words there. Its kick leaves 4.28 mV at ss_cold and moves
+the reference pair off the signal pair's common mode, its offset sigma is 8.53 mV at comparator 1,
+and the quantizer draws 26.3 mW against 14 mW. doc/comparator_attempts.rst and doc/failures.rst
+record the attempts and the causes found.
 
 ## Plots
 
@@ -119,18 +121,18 @@ buffer are not drawn.
 
 ## Power
 
-Total power at tt on the near-Nyquist sine is 28.1 mW against the 14 mW limit (power row, open).
+Total power at tt on the near-Nyquist sine is 26.3 mW against the 14 mW limit (power row, open).
 
 | Part | Power at tt | Source |
 |---|---|---|
 | Reference buffer and ladder | 4.12 mW | refbuf_span block testbench, clock running |
 | Clock buffer with tails and compensation | 11.1 mW | comparator_clock block testbench |
 | Comparators, 15 x 0.57 mW | 8.6 mW | comparator_clock block testbench |
-| Encoder, routed | 4.36 mW | flow, typical Liberty, 1 GHz, sine activity |
-| Whole quantizer | 28.1 mW | sine bench (23.8 mW) plus the routed encoder |
+| Encoder, routed | 2.31 mW | flow, typical Liberty, 1 GHz, sine activity |
+| Whole quantizer | 26.3 mW | sine bench (24.0 mW) plus the routed encoder |
 
 The block figures come from separate testbenches, so they do not add exactly to the sine bench's
-23.8 mW.
+24.0 mW.
 
 ## Input network
 
