@@ -109,10 +109,11 @@ def test_whole_bench_names_the_worst_comparator():
     assert figures["clkc_lag_fall_ps"] == pytest.approx(40.0, abs=1.0)
 
 
-def test_whole_bench_without_compensation_clock_fails():
+@pytest.mark.parametrize("record, name", [("clocked", "clkc"), ("held", "sn7"), ("clocked", "sp1")])
+def test_whole_bench_with_a_missing_node_fails(record, name):
     clocked, held = whole_records(4, 2e-3)
-    del clocked["clkc"]
-    with pytest.raises(MeasurementError, match="clkc"):
+    del {"clocked": clocked, "held": held}[record][name]
+    with pytest.raises(MeasurementError, match=name):
         kickback.measure(clocked, held, 1.2)
 
 
@@ -163,10 +164,3 @@ def test_worst_common_mode_in_either_order():
         clocked["sp12"] = clocked["sp12"] + 2 * second
         figures = kickback.measure(clocked, held, 1.2)
         assert figures["cm_diff_mv"] == pytest.approx(3.0, rel=0.01)
-
-
-def test_missing_signal_pin_fails():
-    clocked, held = whole_records(4, 2e-3)
-    del held["sn7"]
-    with pytest.raises(MeasurementError, match="sn7"):
-        kickback.measure(clocked, held, 1.2)
