@@ -340,6 +340,25 @@ Word register at the pins
    for the code outputs (best -0.024 ns). They drew 2.41 to 2.73 mW, more than the first cut,
    so the first cut is kept (doc/encoder_flow.rst). Open.
 
+CI time
+-------
+
+CPU time over its budget (open)
+   .ci/run on a clean clone took 313 CPU-minutes with the stock ngspice, against 120. The
+   decks had been tuned with the design machine's faster session build, which takes about half
+   the time on one deck alone, so the first estimate (about 75 CPU-minutes) did not hold in CI.
+   Three changes were measured:
+
+   - Step limits and tolerances for the start-up, kickback, stability and model decks (kept,
+     doc/runs.rst): about 18% less on those decks, figures unchanged within microvolts.
+   - A 20 ps step limit, a ten times looser truncation error and method trap on the ramp: each
+     moved at least one threshold by a ramp step, so none was kept.
+   - signoff on four cores instead of eight: stopped after 28 minutes, with the three ramps at
+     27 CPU-minutes each and still running, no better than with eight.
+
+   The ramp, start-up and sine decks need a shorter simulated record or a cheaper circuit
+   (fewer compensation edges once the comparator's kick shrinks) to reach the budget.
+
 Model and planted faults
 ------------------------
 
