@@ -345,8 +345,9 @@ CI time
 
 CPU time over its budget (open)
    .ci/run on a clean clone took 313 CPU-minutes with the stock ngspice, against 120. The
-   decks had been tuned with the design machine's faster session build, which takes about half
-   the time on one deck alone, so the first estimate (about 75 CPU-minutes) did not hold in CI.
+   decks had been tuned with the faster ngspice build that the design machine runs outside CI,
+   which takes about half the time on one deck alone, so the first estimate (about 75
+   CPU-minutes) did not hold in CI.
    Three changes were measured:
 
    - Step limits and tolerances for the start-up, kickback, stability and model decks (kept,

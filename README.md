@@ -187,10 +187,11 @@ CI must stay within 120 CPU-minutes, whatever the number of cores, and it does n
 machine and the stock ngspice 45 that CI runs, took 49 minutes and 313 CPU-minutes (user and
 system time of `/usr/bin/time -v .ci/run`, every child included). On a machine with two cores
 that is about 160 minutes, over CI's 120. The table gives each bench's time in that run, read
-from its run folders, and its CPU time alone with the faster ngspice build of the design
-machine's sessions (one thread, good to about a third), which was used to tune the decks.
+from its run folders, and its CPU time alone with the faster ngspice build that the design machine
+runs outside CI (the interactive build; one thread, good to about a third), which was used to
+tune the decks.
 
-| bench | simulated | in CI, per corner | alone, session build | runs in CI |
+| bench | simulated | in CI, per corner | alone, interactive build | runs in CI |
 |---|---|---|---|---|
 | ramp | 170 ns | 34 to 41 min | 5.6 to 9.5 min | three corners |
 | startup | 2.15 us and 12.05 us (100 ns and 10 us supply ramps, each then 50 clocked periods) | 17 to 18 min | 3.2 to 4.6 min | three corners |
@@ -206,9 +207,9 @@ machine's sessions (one thread, good to about a third), which was used to tune t
 | logic | Icarus, 1282 words and the reset test | 5 s | 5 s | once, and once for bubble_neighbour |
 
 The specification rows took 41 minutes of the run, the faults 7 and refnet's configuration
-under one. The stock build is about twice as slow as the session build on one deck alone (the
+under one. The stock build is about twice as slow as the interactive build on one deck alone (the
 trip deck took 35 s against 18 s), and eight whole-converter decks at once each ran about twice
-as long again. The benches alone sum to about 75 CPU-minutes with the session build (about 90
+as long again. The benches alone sum to about 75 CPU-minutes with the interactive build (about 90
 before the start-up, kickback, stability and model decks were given the step limits and
 tolerances that their figures allow, doc/runs.rst). The ramp, sine, offset and trip decks, which
 take most of the time, keep their 5 ps and 2 ps limits, because their words and offsets move
