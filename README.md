@@ -186,7 +186,8 @@ CI must stay within 120 CPU-minutes, whatever the number of cores, and it does n
 `.ci/run` on a clean clone of commit ec2eb67, with `signoff run` taking all eight cores of this
 machine and the stock ngspice 45 that CI runs, took 49 minutes and 313 CPU-minutes (user and
 system time of `/usr/bin/time -v .ci/run`, every child included). On a machine with two cores
-that is about 160 minutes, over CI's 120. The table gives each bench's time in that run, read
+that is 80 to 160 minutes, depending on how much of the eight-job slowdown below remains with
+two jobs, against CI's 120. The table gives each bench's time in that run, read
 from its run folders, and its CPU time alone with the faster ngspice build that the design machine
 runs outside CI (the interactive build; one thread, good to about a third), which was used to
 tune the decks.
