@@ -346,8 +346,9 @@ CI time
 CPU time over its budget (open)
    .ci/run on a clean clone took 313 CPU-minutes with the stock ngspice, against 120. The
    decks had been tuned with the faster ngspice build that the design machine runs outside CI,
-   which takes about half the time on one deck alone, so the first estimate (about 75
-   CPU-minutes) did not hold in CI.
+   which is two to five times as fast on one deck alone (the tt ramp over 32 CPU-minutes with
+   the stock build, 6.5 with the faster one), so the first estimate (about 75 CPU-minutes) did
+   not hold in CI.
    Three changes were measured:
 
    - Step limits and tolerances for the start-up, kickback, stability and model decks (kept,

@@ -186,8 +186,8 @@ CI must stay within 120 CPU-minutes, whatever the number of cores, and it does n
 `.ci/run` on a clean clone of commit ec2eb67, with `signoff run` taking all eight cores of this
 machine and the stock ngspice 45 that CI runs, took 49 minutes and 313 CPU-minutes (user and
 system time of `/usr/bin/time -v .ci/run`, every child included). On a machine with two cores
-that is 80 to 160 minutes, depending on how much of the eight-job slowdown below remains with
-two jobs, against CI's 120. The table gives each bench's time in that run, read
+that is about 150 minutes, against CI's 120, because the decks take nearly as long alone as in
+the eight-job run. The table gives each bench's time in that run, read
 from its run folders, and its CPU time alone with the faster ngspice build that the design machine
 runs outside CI (the interactive build; one thread, good to about a third), which was used to
 tune the decks.
@@ -208,9 +208,10 @@ tune the decks.
 | logic | Icarus, 1282 words and the reset test | 5 s | 5 s | once, and once for bubble_neighbour |
 
 The specification rows took 41 minutes of the run, the faults 7 and refnet's configuration
-under one. The stock build is about twice as slow as the interactive build on one deck alone (the
-trip deck took 35 s against 18 s), and eight whole-converter decks at once each ran about twice
-as long again. The benches alone sum to about 75 CPU-minutes with the interactive build (about 90
+under one. The stock build is two to five times as slow as the interactive build on one deck alone (the
+trip deck took 35 s against 18 s, and the tt ramp alone had run 32 CPU-minutes, against 37 in
+CI and 6.5 with the interactive build, when it was stopped), so running the decks on fewer
+cores saves little. The benches alone sum to about 75 CPU-minutes with the interactive build (about 90
 before the start-up, kickback, stability and model decks were given the step limits and
 tolerances that their figures allow, doc/runs.rst). The ramp, sine, offset and trip decks, which
 take most of the time, keep their 5 ps and 2 ps limits, because their words and offsets move
