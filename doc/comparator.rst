@@ -160,9 +160,10 @@ A falling ``q`` there settled 163 ps after the reset edge for 4 mV past that tri
 decision well past the threshold is read in time. The outputs part 32 ps later than the 450 ps of
 the decision budget there. The other figures of the bench are in doc/encoder_flow.rst.
 
-The whole converter, from ``signoff run signoff/quantizer.toml`` on 2026-12-21 (the run of the
-README's results table), with refnet as its extracted layout and 20 fF of route on each
-reference pin:
+The whole converter before the mirror gates and before the capture moved to the next rising
+edge, from ``signoff run signoff/quantizer.toml`` on 2026-12-21 on the circuits of commit
+8ba5096, with refnet as its extracted layout and 20 fF of route on each reference pin. The rows
+of the present circuit are in doc/datasheet.md.
 
 =============================== ======= ======= ======= ===============
 Figure                          tt      ss_cold ff_hot  Limit
@@ -212,8 +213,8 @@ Open points
   to ground before the outputs separate, and the latch then decides on its own currents. The
   rest comes from the kick, whose timing the mismatch also moves.
 - The attempts made on these points, with their figures, are in ``doc/comparator_attempts.rst``.
-- The sine loses codes at tt and ss_cold through the slow decisions above, and the power row is
-  24.8 mW against 14 mW.
+- On that run the sine lost codes at tt and ss_cold through the slow decisions above, and the
+  power row read 24.8 mW against 14 mW.
 
 Trip row and planted fault
 --------------------------
@@ -221,8 +222,9 @@ Trip row and planted fault
 The trip bench (benches/trip.sp, in signoff/quantizer.toml) runs one comparator at comparator 1's
 levels with its tap and input sources and searches its rising trip point alone, in about 50 s.
 The project row comparator_trip_tt holds it within the specification's 0.3 LSB (12 mV) at tt,
-where it reads -3.2 mV. It guards the comparator's own share of threshold_error while that row
-is open at every corner.
+where it reads -3.2 mV. It guards the comparator's own share of threshold_error, a row that
+fails at ss, 1.08 V, 95 C, where the comparator loses small-overdrive decisions at the reset
+(doc/runs.rst).
 
 The planted fault tests/faults/input_minimum_length.patch draws ``MINN`` at 0.13 um in place of
 0.5 um. At comparator 1 ``MINN`` sits at 0.84 V and carries most of side B's current, so its

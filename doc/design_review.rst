@@ -7,8 +7,9 @@ the plan, with its severity, the fix that went into the plan and the test or run
 it. R1 to R10 come from the first review. S1 to S3 come from a second reading of the plan and the
 specification, made without simulation. R11 to R22, in the second table, come from reading the
 first circuit's waveforms and from one reviewer's reading of the rewritten comparator plan.
-R23 to R33, in the third table, come from trials on the landed converter and one reviewer's
-reading of the plan that they changed.
+R23 to R34, in the third table, come from trials on the landed converter, one reviewer's
+reading of the plan that they changed, and whole-quantizer runs at a crossing of the
+specification's ranges.
 
 The status column gives what the circuit shows at the commit that carries this file: the
 schematics of refbuf, comparator and clkbuf, with refnet as its extracted layout. The figures
@@ -299,7 +300,8 @@ Review of the capture and mirror-gate plan
 Trials on the landed converter (netlist edits outside the project, read with the project's ramp,
 sine and kickback testbenches) moved the plan to a capture on the next rising edge, mirror gates
 in the signal inputs and a two-register encoder (R23 to R29). One reviewer then read the
-rewritten sections against the specification by hand calculation (R30 to R33).
+rewritten sections against the specification by hand calculation (R30 to R33). R34 comes from
+whole-quantizer runs at ss, 1.08 V, 95 C, outside the project's benches.
 
 .. list-table::
    :header-rows: 1
@@ -428,6 +430,13 @@ rewritten sections against the specification by hand calculation (R30 to R33).
      - make refnet-gate on both gate sets; input_network at ss_cold
      - Noted in the plan. Gateboost is not built, and the mirror gates take the reference
        gates' rail (vdd).
+   * - R34
+     - At ss, 1.08 V, 95 C small-overdrive decisions are lost at the reset, so threshold_error
+       fails; there, and with held or slow inputs, the residual exceeds its ss_cold figure.
+     - serious
+     - Faster decision; shorter slow root.
+     - signoff/pending
+     - Open.
 
 Gateboost
 ---------

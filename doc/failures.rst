@@ -297,6 +297,21 @@ Late decisions at the word register's instant (open)
    The remedy is the faster decision at ss_cold that the comparator's integration redesign must
    bring (parted by 450 ps at every corner).
 
+Kickback residual and threshold at ss, 1.08 V, 95 C (open)
+   The pending list and the datasheet gave the kickback residual's miss by its figure at
+   ss_cold, and the datasheet called the ramp's threshold error met at every corner. Both rested
+   on the three corners of signoff/quantizer.toml alone. The kickback bench drives one input,
+   toggling between -300 and +300 mV every clock, and runs only at tt, ss_cold and ff_hot.
+   Whole-quantizer runs outside the project's benches, at ss, 1.08 V, 95 C with worst-case
+   passives and at ss_cold with an input held at full scale or changing slowly, leave a larger
+   residual than ss_cold with the toggling input: the comparator's reset kick has not yet
+   decayed through the gate's slow root when the next evaluation starts. At ss, 1.08 V, 95 C
+   the comparator also loses small-overdrive decisions at the reset (clkd falls before the
+   latch parts, the reset pulls it back and q keeps the previous sample), and the quantizer's
+   threshold error fails the 0.3 LSB row. No circuit was changed: kickback_residual and
+   comparator_crossings in signoff/pending name both cases, and they close only with a faster
+   decision and a shorter slow root (refnet_slow_root).
+
 Power over the limit (open)
    The sine bench draws 18.1 mW at tt, 19.1 mW with the encoder's budget, against 14 mW. The
    clock buffer with the tails and dummies takes about 7.5 mW, because every dummy's channel

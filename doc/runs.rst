@@ -11,14 +11,14 @@ Crossings
 
 The crossings are corners of the block configurations, run once with ``--corner``:
 
-========== ============ ====== ===== =============
-Name       Transistors  Supply Temp  Passives
-========== ============ ====== ===== =============
-ss_hot_low ss           1.08 V 95 C  worst case
-ff_hot_low ff           1.08 V 95 C  best case
-ff_cold_high ff         1.32 V 0 C   best case
-ss_bcs_cold ss          1.08 V 0 C   best case
-========== ============ ====== ===== =============
+============ ============ ====== ===== =============
+Name         Transistors  Supply Temp  Passives
+============ ============ ====== ===== =============
+ss_hot_low   ss           1.08 V 95 C  worst case
+ff_hot_low   ff           1.08 V 95 C  best case
+ff_cold_high ff           1.32 V 0 C   best case
+ss_bcs_cold  ss           1.08 V 0 C   best case
+============ ============ ====== ===== =============
 
 The reference buffer's stability, span and start-up at the crossings are in doc/refbuf.rst.
 Every buffer row holds at every crossing.
@@ -43,15 +43,18 @@ The comparator does not hold at the crossings
 Crossing      Trip rise  Trip fall  Decision   Decision   clkc    clkbuf  One
               mV         mV         rise ps    fall ps    lag ps  mW      comp. mW
 ============= ========== ========== ========== ========== ======= ======= ========
-ss_hot_low    no result  no result  no result  no result  169     8.98    0.47
+ss_hot_low    fails      fails      fails      fails      169     8.98    0.47
 ff_hot_low    18.5       14.5       402        415        110     9.96    0.52
 ff_cold_high  -38.8      -38.8      235        378        64      13.80   0.68
 ss_bcs_cold   48.2       -69.3      487        480        159     8.66    0.45
 ============= ========== ========== ========== ========== ======= ======= ========
 
 The trip points are comparator 1's offset from its ideal threshold on the block testbench, and
-the decision is for 4 mV of overdrive, measured before the capture moved to the next rising edge (the 310 ps budget of that time). At ss_hot_low the
-falling decision did not come within the testbench's 2 ns window, so it printed no figure. The
+the decision is for 4 mV of overdrive, measured before the capture moved to the next rising edge
+(the 310 ps budget of that time). At ss_hot_low the comparator loses small-overdrive decisions at
+the reset: clkd falls before such a decision has parted the latch, the reset pulls it back, and q
+keeps the previous sample, so the testbench finds neither trip point nor decision time there. The
+quantizer's threshold error at ss_hot_low fails the 0.3 LSB row for the same cause. The
 lag of clkc behind clkd ranges from 64 to 169 ps over the crossings, and on the block testbench
 at tt a change of 15 ps in that lag moves comparator 1's trip by tens of mV. These misses are listed in signoff/pending under
 ``comparator_crossings`` and are the comparator's open work.

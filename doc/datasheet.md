@@ -77,14 +77,19 @@ reasons and attempts, in signoff/pending and doc/failures.rst.
 The stretch row kickback_vs_mim compares the residual on refnet, 2.20 mV at tt, with 1.26 mV on a
 schematic MIM-decoupled ladder of equal area (kick_compare bench).
 
-The rows met at every corner are the ramp's function and threshold error, the sine's codes, the
-reference span and common mode, both phase margins, start-up, the input network's gain, the
-model's agreement and the encoder's bench, slack and routing. The comparator is the open block.
+The rows met at tt, ss_cold and ff_hot are the ramp's function and threshold error, the sine's
+codes, the reference span and common mode, both phase margins, start-up, the input network's
+gain, the model's agreement and the encoder's bench, slack and routing. threshold_error fails at
+ss, 1.08 V, 95 C with worst-case passives, where the comparator loses small-overdrive decisions
+at the reset and q keeps the previous sample (doc/runs.rst). The comparator is the open block.
 At ss_cold a small-overdrive decision settles after the encoder's capture instant, which leaves
-one non-monotone ramp word and six sine words there. Its kick leaves 4.28 mV at ss_cold and moves
-the reference pair off the signal pair's common mode, its offset sigma is 8.53 mV at comparator 1,
-and the quantizer draws 26.3 mW against 14 mW. doc/comparator_attempts.rst and doc/failures.rst
-record the attempts and the causes found.
+one non-monotone ramp word and six sine words there. Its kick leaves 4.28 mV at ss_cold with the
+kickback bench's input toggling every clock. kickback_residual also fails at ss, 1.08 V, 95 C and
+with an input held at full scale or changing slowly, where the residual is larger than that,
+because the reset kick has not yet decayed through the gate's slow root when the next evaluation
+starts; the bench runs neither case. The kick also moves the reference pair off the signal pair's
+common mode, the offset sigma is 8.53 mV at comparator 1, and the quantizer draws 26.3 mW against
+14 mW. doc/comparator_attempts.rst and doc/failures.rst record the attempts and the causes found.
 
 ## Plots
 
