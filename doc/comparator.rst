@@ -223,8 +223,7 @@ The trip bench (benches/trip.sp, in signoff/quantizer.toml) runs one comparator 
 levels with its tap and input sources and searches its rising trip point alone, in about 50 s.
 The project row comparator_trip_tt holds it within the specification's 0.3 LSB (12 mV) at tt,
 where it reads -3.2 mV. It guards the comparator's own share of threshold_error, a row that
-fails at ss, 1.08 V, 95 C, where the comparator loses small-overdrive decisions at the reset
-(doc/runs.rst).
+fails at ss, 1.08 V, 95 C (doc/runs.rst gives the cause).
 
 The planted fault tests/faults/input_minimum_length.patch draws ``MINN`` at 0.13 um in place of
 0.5 um. At comparator 1 ``MINN`` sits at 0.84 V and carries most of side B's current, so its
