@@ -182,7 +182,11 @@ the signal side 16.81 um, because its four devices sit side by side and the well
 
 ## Run times
 
-CI must stay within 120 CPU-minutes, whatever the number of cores, and it does not yet.
+CI must stay within 120 CPU-minutes, whatever the number of cores, and it does not yet. The last
+measure, `time .ci/run` on a clean clone of commit 4c09303 (the circuits and benches of ec2eb67)
+with an empty HOME on 2026-12-22, took 23.7 minutes and 148.7 CPU-minutes (user 148.0, system
+0.7) with the ngspice 45 that this machine's PATH gives; that run does not record which of the
+two builds below it was.
 `.ci/run` on a clean clone of commit ec2eb67, with `signoff run` taking all eight cores of this
 machine and the stock ngspice 45 that CI runs, took 49 minutes and 313 CPU-minutes (user and
 system time of `/usr/bin/time -v .ci/run`, every child included). On a machine with two cores
